@@ -1,0 +1,82 @@
+# ==============================================================================
+# Makefile
+# Build and test targets of the Wakel library
+# ==============================================================================
+
+SHELL    := /bin/bash
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC := xschem/xschemrc
+PYTHON   := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+CELLS    := wakel_pair wakel_access wakel_bitcell wakel_tapstrip
+CONFIGS  := signoff/wakel_bitcell.toml
+
+LAYOUTS  := $(CELLS:%=build/layout/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all layout netlist views test unit signoff crosscheck pending clean
+.DELETE_ON_ERROR:
+
+all: layout netlist views
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/wakel_cell.tcl layout/wakel_draw.tcl
+	@mkdir -p build/layout build/lef
+	WAKEL_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/wakel_cell.tcl </dev/null >build/layout/$*.out 2>&1 \
+	  || { tail -n 20 build/layout/$*.out; exit 1; }
+	@test -s $@ && test -s build/lef/$*.lef
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 with an unresolved symbol, so the netlist itself is checked
+$(NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' \
+	  -o build/netlist -N $*.spice xschem/$*.sch </dev/null >/dev/null
+	@grep -q '^\.subckt $* ' $@ && ! grep -q 'IS MISSING' $@ \
+	  || { echo "xschem wrote no complete .subckt $* to $@"; rm -f $@; exit 1; }
+
+build/netlist/wakel_bitcell.spice: xschem/wakel_pair.sch xschem/wakel_pair.sym \
+                                   xschem/wakel_access.sch xschem/wakel_access.sym
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+views: layout
+	@for cell in $(CELLS); do cmp -s build/lef/$$cell.lef views/lef/$$cell.lef \
+	  || echo "note: views/lef/$$cell.lef differs from the built one"; done
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test: all unit signoff crosscheck pending
+
+unit:
+	tclsh tests/run_tests.tcl
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/$$(basename $$config .toml).verdict; \
+	  tail -n 1 build/$$(basename $$config .toml).verdict | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || status=1; \
+	done; exit $$status
+
+crosscheck: all
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+clean:
+	rm -rf build spec

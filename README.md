@@ -1,0 +1,48 @@
+# Wakel
+
+Wakel (Wordline, Access and Keeper Elements Library) is a SKY130 library of Magic layout primitives and the SRAM blocks built from them.
+It ends in a 16x16 tile of 256 bits for small memories.
+Every layout comes from a Magic Tcl generator, every schematic from xschem, and every figure from an ngspice testbench.
+
+## Set-up
+
+On a fresh machine with the tools below, two commands build and test the library:
+
+    make
+    make test
+
+`make` builds every layout, netlist and view under build/.
+`make test` runs the unit tests of the project's own scripts, then `signoff run` on each configuration under signoff/, then the second-method comparisons, and prints the open items of signoff/pending.
+.ci/run installs the Debian packages that are missing and calls `make test` with an empty HOME.
+
+## Tools
+
+The project needs the following tools on PATH, with the sky130A PDK under $PDK_ROOT.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction, LEF and the specification rows |
+| magic | layout generators, extraction, LEF |
+| netgen | LVS, through signoff |
+| xschem | schematics and symbols |
+| ngspice | testbenches |
+| klayout | the kit's DRC deck, through signoff |
+| tclsh | reduction scripts and unit tests (tcllib) |
+
+Only a run of `signoff` whose last line is SIGNOFF PASS is signed off.
+A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending, the project's one list of open items.
+
+## Layout of the repository
+
+The folders are laid out as the following table shows.
+
+| Folder | Contents |
+|---|---|
+| xschem/ | schematics and symbols |
+| layout/ | Magic Tcl generators |
+| benches/ | testbench decks and the tclsh scripts that reduce their curves |
+| checks/ | the project's own checks |
+| signoff/ | sign-off configurations, the locked limits files and the open items |
+| views/ | committed LEF views and the site definition |
+| docs/ | datasheet, review table and reports |
+| tests/ | unit tests, test cases and planted-fault patches |

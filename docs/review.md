@@ -1,0 +1,38 @@
+# Wakel Review Table
+
+## 1. Design Review Findings
+
+Each finding of the design review (Design Review, section 2) is answered by a test or a run of the project, or by the stage that builds its part.
+The findings and their answers are listed in the following table.
+
+| ID | Finding | Test or run that answers it | Status |
+|---|---|---|---|
+| DR-1 | Standalone primitives fail DRC and LVS | `signoff run signoff/wakel_bitcell.toml`, items drc and lvs of wakel_pair and wakel_access, drawn as row cells at the site height and placed between wakel_tapstrip instances | RUN_DR1 |
+| DR-2 | Tap strips short the footer's virtual ground | stage 1: LVS of every stage-1 cell with VGND and VNB, and VPWR and VPB, as distinct ports, and wakel_tapstrip tying only VPB and VNB; wakel_array4x4 LVS follows in stage 1, part 3; the tile's LVS with the footer in stage 3 | RUN_DR2 |
+| DR-3 | A sound sense amplifier can never meet its mismatch row | the sense bench of stage 2 prints offset_mv beside errors | stage 2 |
+| DR-4 | The standby bench reads back before the clamp holds | the standby bench of stage 3 starts from a checked operating point and prints vgnd_mv; the 125 C long transient as second method | stage 3 |
+| DR-5 | A missed fault cannot be listed under the lock | the faults check of `signoff run signoff/wakel_bitcell.toml` with the narrowed row wakel_bitcell:faults:widen_access | RUN_DR5 |
+| DR-6 | The DC bit-line sweep jumps state and prints a false margin | the write bench of stage 1, part 2 | stage 1, part 2 |
+| DR-7 | The DRV cross-check cannot pass as written | the DRV bench and its transient second method of stage 1, part 2 | stage 1, part 2 |
+| DR-8 | A two-instance butterfly mixes two mismatch samples | benches/hold.sp and benches/read.sp force Q and then QB of one instance in one run; the unit case of one seed run twice | RUN_DR8 |
+| DR-9 | CI is budgeted on 8 cores | the 2-core wall time of each stage's sign-off, recorded in the datasheet's budget section | RUN_DR9 |
+| DR-10 | The footer leakage ratio is capped by the periphery and by gmin | hvt pull-ups in stage 1; the leakage budget and gmin share of the standby bench in stage 3 | stage 3 |
+| DR-11 | The column write row cannot see a halved write driver | colwrite with write enable and word line together, and both halve_write_driver entries, in stages 2 and 3 | stage 2 |
+| DR-12 | The area figure counts every drawn layer | wakel_bitcell.area_um2 of the sign-off against the site width times height | RUN_DR12 |
+| DR-13 | The bit-line hand calculation is taken at the wrong time | the bit-line second method at t150 in stage 2 | stage 2 |
+| DR-14 | The widened access device may not fail read SNM | the widen_access fault of the first stage-1 landing, and the read SNM at CR = 1 in the trend table of stage 1, part 3 | RUN_DR14 |
+
+## 2. Cases of the Second Review
+
+A second reading of the plan and the specification raised six cases, none simulated.
+Each held for the plan, and each concerns a part that is not built yet, so its rule is written into the reason of that part's open item in signoff/pending until the part is built and the case is run.
+The cases are listed in the following table.
+
+| Case | Failing case, in brief | Rule for the part | Open item |
+|---|---|---|---|
+| 1 | The tile's amplifiers can be enabled before the bit lines reach 150 mV, and every row still passes | the pattern bench measures each amplifier's input differential at sense enable on every read, and counts a correct-sign differential under 150 mV as an error, in `make crossings` too | wakel_array:spec:pattern |
+| 2 | No block latches address, data or write enable, so an address that changes after the clock edge opens a second word line during a write | wakel_control latches address, write data and write enable at the rising clock edge and holds read data until the next access; the pattern bench changes its inputs right after the stated hold time | build:cell:wakel_control |
+| 3 | A write-then-read pattern can hide a half-select flip and a failed precharge | the pattern writes all four words before reading any, then repeats with inverted data, and orders accesses so that every read follows opposite data on the bit lines and data lines | wakel_array:spec:pattern |
+| 4 | An access in standby or during wake-up is not blocked, and no wake-up time is defined | word-line and write enables are gated off in standby and until the virtual ground has recovered; the wake-up time is published; the standby bench attempts an access in standby and reads at exactly the wake-up time | wakel_array:spec:retention |
+| 5 | The 64x4 tile and its 4:1 mux have no functional simulation | the 64x4 tile is a cell of its own, the column benches run through the 4:1 mux and the pattern bench on the extracted variant, with open items until met | build:cell:wakel_column_mux4 |
+| 6 | The Liberty timing has no bench behind it, and the pattern row has no clock period | a tile bench measures setup, hold, clock-to-output and minimum period at tt, ss and ff, the Liberty is generated from it, and the pattern row runs at the Liberty's minimum period | build:view:liberty_tt |
