@@ -14,7 +14,7 @@ CONFIGS  := signoff/wakel_bitcell.toml
 LAYOUTS  := $(CELLS:%=build/layout/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all layout netlist views test unit signoff crosscheck pending clean
+.PHONY: all layout netlist views test unit signoff checks crosscheck pending clean
 .DELETE_ON_ERROR:
 
 all: layout netlist views
@@ -61,7 +61,7 @@ views: layout
 # Tests
 # ------------------------------------------------------------------------------
 
-test: all unit signoff crosscheck pending
+test: all unit signoff checks crosscheck pending
 
 unit:
 	tclsh tests/run_tests.tcl
@@ -72,7 +72,13 @@ signoff: all
 	  tail -n 1 build/$$(basename $$config .toml).verdict | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || status=1; \
 	done; exit $$status
 
+# The sign-off's LVS refuses a schematic without devices (see signoff/pending)
+checks: all
+	tclsh checks/tapstrip_ports.tcl build/layout/wakel_tapstrip.mag build/netlist/wakel_tapstrip.spice
+
 crosscheck: all
+	tclsh benches/compare_seevinck.tcl
+	tclsh benches/repeat_sample.tcl
 
 pending:
 	@echo "Open items (signoff/pending):"
