@@ -19,11 +19,12 @@ proc fail {message} {
 # Runs
 # ------------------------------------------------------------------------------
 
-# signoff sim empties its folder on every run, so each sample's figures are
-# read before the next run starts.
+# signoff sim takes no single sample, so seeds 1 and 2 are run and seed 1 is
+# read. It empties its folder on every run, so the figures are read before
+# the next run starts.
 proc sample {} {
     global config folder figures argv
-    set command [list signoff sim -j 2 $config hold --corner tt --at temp=27 --at vdd=1.8 --samples 1 {*}$argv]
+    set command [list signoff sim -j 2 $config hold --corner tt --at temp=27 --at vdd=1.8 --samples 2 {*}$argv]
     puts [join $command]
     catch {exec {*}$command 2>@1} output
     if {![file isfile $folder/post.log]} {
