@@ -69,7 +69,7 @@ unit:
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).verdict; \
-	  tail -n 1 build/$$(basename $$config .toml).verdict | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || status=1; \
+	  tail -n 1 build/$$(basename $$config .toml).verdict | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
 	done; exit $$status
 
 # The sign-off's LVS refuses a schematic without devices (see signoff/pending)
