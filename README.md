@@ -45,4 +45,5 @@ The folders are laid out as the following table shows.
 | signoff/ | sign-off configurations, the locked limits files and the open items |
 | views/ | committed LEF views and the site definition |
 | docs/ | datasheet, review table and reports |
+| doc/ | cases of the second review of the plan |
 | tests/ | unit tests, test cases and planted-fault patches |
