@@ -41,6 +41,7 @@ foreach file [lsort [glob -nocomplain tests/test_*.tcl tests/test_*.py]] {
     set interpreter [expr {[file extension $file] eq ".py" ? $python : "tclsh"}]
     set code [catch {exec $interpreter $file 2>@1} output options]
     set cases 0
+    set fileFailed 0
     foreach line [split $output \n] {
         if {[regexp {^(PASS|FAIL) (\S+?):?(\s.*)?$} $line -> verdict name rest]} {
             incr cases
@@ -50,10 +51,12 @@ foreach file [lsort [glob -nocomplain tests/test_*.tcl tests/test_*.py]] {
                 if {[info exists misses($key)]} { puts "note: listed miss $key now passes" }
             } elseif {[info exists misses($key)]} {
                 incr missed
+                incr fileFailed
                 puts "MISS $key: [string trim $rest] (listed: $misses($key))"
                 continue
             } else {
                 incr failed
+                incr fileFailed
             }
         }
         puts $line
@@ -63,7 +66,7 @@ foreach file [lsort [glob -nocomplain tests/test_*.tcl tests/test_*.py]] {
     if {$cases == 0} {
         incr failed
         puts "FAIL $file: no case was reported"
-    } elseif {$code && $failed == 0 && $missed == 0} {
+    } elseif {$code && $fileFailed == 0} {
         incr failed
         puts "FAIL $file: exited non-zero after its cases"
     }
