@@ -13,6 +13,11 @@ set stepLimit    10e-3
 set riseLimit    0.1e-3
 set supplyLimit  1e-6
 
+# An N-curve with fewer than two crossings is accepted only while the smaller
+# read lobe is at most 10 mV, which leaves room for a nearly closed lobe whose
+# crossings the 1 mV sweep does not resolve.
+set openLimit    10e-3
+
 proc fail {message} {
     puts stderr "error: $message"
     exit 1
@@ -220,7 +225,10 @@ proc lobes {forwardCurve reverseCurve} {
 # The current into Q is negative at Q = 0, where the access device pulls Q
 # up. It turns positive at the read level and negative again at the trip
 # point, and the peak between those two crossings is the current margin.
-proc ncurve {path voltages currents} {
+# A cell that flips when read has one stable state left, so its N-curve
+# crosses once or not at all, and both margins are then 0.
+proc ncurve {path voltages currents smallerLobe} {
+    global openLimit
     if {[lindex $currents 0] >= 0} {
         fail "$path: the N-curve starts at [format %.3f [expr {[lindex $currents 0] * 1e6}]] uA, not below zero"
     }
@@ -239,11 +247,17 @@ proc ncurve {path voltages currents} {
             set peak [expr {max($peak, $i1)}]
         }
     }
-    if {[llength $crossings] == 0} {
-        fail "$path: the N-curve never crosses zero"
-    }
-    if {[llength $crossings] == 1} {
-        fail "$path: the N-curve crosses zero only once, at [millivolts [lindex $crossings 0]] mV"
+
+    if {[llength $crossings] < 2} {
+        if {[llength $crossings] == 0} {
+            set shape "never crosses zero"
+        } else {
+            set shape "crosses zero only once, at [millivolts [lindex $crossings 0]] mV"
+        }
+        if {$smallerLobe > $openLimit} {
+            fail "$path: the N-curve $shape, but the smaller butterfly lobe is [millivolts $smallerLobe] mV, over the [millivolts $openLimit] mV of a vanished lobe"
+        }
+        return {0.0 0.0}
     }
     lassign $crossings first second
     return [list [expr {$second - $first}] $peak]
@@ -292,7 +306,7 @@ if {$mode eq "read"} {
     foreach current [dict get $forward i(vq)] {
         lappend currents [expr {-$current}]
     }
-    lassign [ncurve $forwardPath [dict get $forward v(q)] $currents] svnm sinm
+    lassign [ncurve $forwardPath [dict get $forward v(q)] $currents [expr {min($snmHigh, $snmLow)}]] svnm sinm
 }
 
 # Figures are printed only once every check has passed

@@ -11,6 +11,7 @@ namespace eval wakel {
     variable at
     variable shapes
     variable hints
+    variable pull_up
 }
 
 # ------------------------------------------------------------------------------
@@ -18,15 +19,22 @@ namespace eval wakel {
 # ------------------------------------------------------------------------------
 
 # Widths and lengths in um. WAKEL_PD_W and the like override them from the
-# environment.
+# environment, and WAKEL_PULL_UP picks the pull-up device.
 array set wakel::size {
     pd_w  0.64
     pd_l  0.15
     pu_w  0.42
-    pu_l  0.15
+    pu_l  0.23
     ax_w  0.42
     ax_l  0.15
 }
+
+# Magic device type of each pull-up flavour
+array set wakel::pull_up_types {
+    standard  pmos
+    hvt       pmoshvt
+}
+set wakel::pull_up standard
 
 # ------------------------------------------------------------------------------
 # Design rules
@@ -118,6 +126,12 @@ proc wakel::load_units {} {
     foreach key [array names size] {
         set name WAKEL_[string toupper $key]
         if {[info exists ::env($name)]} { set size($key) $::env($name) }
+    }
+    variable pull_up
+    variable pull_up_types
+    if {[info exists ::env(WAKEL_PULL_UP)]} { set pull_up $::env(WAKEL_PULL_UP) }
+    if {![info exists pull_up_types($pull_up)]} {
+        error "WAKEL_PULL_UP is '$pull_up', not one of: [lsort [array names pull_up_types]]"
     }
     foreach table {size rule choice} {
         foreach {key value} [array get $table] {
@@ -270,7 +284,7 @@ proc wakel::cut {layer x y} {
 proc wakel::commit {} {
     variable shapes
     variable hints
-    foreach layer {pwell nwell ndiff pdiff psd nsd poly nmos pmoshvt li
+    foreach layer {pwell nwell ndiff pdiff psd nsd poly nmos pmos pmoshvt li
                    ndc pdc psc nsc pc mcon m1 via1 m2} {
         if {![info exists shapes($layer)]} continue
         foreach rect $shapes($layer) {
@@ -427,6 +441,7 @@ proc wakel::pair {xq g1 g2 xqb land} {
     set H $at(H)
     set h [half $licon]
     set end [expr {$h + $diff_licon}]
+    set pfet $wakel::pull_up_types($wakel::pull_up)
     set xv [expr {($g1 + $g2) / 2}]
 
     # n-diffusion: contact landings, and the full pull-down width around the
@@ -444,7 +459,7 @@ proc wakel::pair {xq g1 g2 xqb land} {
                  [expr {$g + [half $pd_l]}] $split
         add poly [expr {$g - [half $pu_l]}] $split [expr {$g + [half $pu_l]}] $top
         add nmos [expr {$g - [half $pd_l]}] [expr {$N1 - $pd_w}] [expr {$g + [half $pd_l]}] $N1
-        add pmoshvt [expr {$g - [half $pu_l]}] $P0 [expr {$g + [half $pu_l]}] $P1
+        add $pfet [expr {$g - [half $pu_l]}] $P0 [expr {$g + [half $pu_l]}] $P1
     }
 
     # diffusion contacts

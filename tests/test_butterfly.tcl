@@ -128,7 +128,50 @@ expectFigures ncurve_by_hand read ncurve {
     sinm_ua 40  0.01
 }
 
+# Both lobes are 600 mV open, so an N-curve with fewer than two crossings
+# contradicts the butterfly
 expectError ncurve_one_crossing read one_crossing "crosses zero only once"
+expectError ncurve_never_crossing read never_crossing "never crosses zero"
+
+# ------------------------------------------------------------------------------
+# Vanished read lobe
+# ------------------------------------------------------------------------------
+
+# The reverse curve of the hold case past vanishing, or its mirror in the
+# forward curve, leaves one state whose square is 667.5 mV. The N-curve then
+# crosses once, at 1.75 V or 0.2 V, or not at all.
+expectFigures read_low_vanished read read_low_vanished {
+    snm_mv  0     0
+    snml_mv 0     0
+    snmh_mv 667.5 0.5
+    svnm_mv 0     0
+    sinm_ua 0     0
+}
+
+expectFigures read_high_vanished read read_high_vanished {
+    snm_mv  0     0
+    snmh_mv 0     0
+    snml_mv 667.5 0.5
+    svnm_mv 0     0
+    sinm_ua 0     0
+}
+
+expectFigures read_no_crossing read read_no_crossing {
+    snm_mv  0 0
+    svnm_mv 0 0
+    sinm_ua 0 0
+}
+
+# Knees at 1.17 V and 1.15 V leave Q-low lobes of 7.5 mV and 12.5 mV, either
+# side of the 10 mV up to which a single crossing is taken as a vanished lobe
+expectFigures read_narrow_lobe read read_narrow_lobe {
+    snm_mv  7.5 0.01
+    snml_mv 7.5 0.01
+    svnm_mv 0   0
+    sinm_ua 0   0
+}
+
+expectError read_open_lobe read read_open_lobe "crosses zero only once"
 
 # ------------------------------------------------------------------------------
 # Broken inputs
@@ -139,5 +182,7 @@ expectError empty_file hold empty "reverse.dat is empty"
 expectError garbled_file hold garbled "not a finite number"
 expectError short_sweep hold short_sweep "short of vdd"
 expectError rising_curve hold rising "must fall"
+expectError garbled_current read garbled_current "not a finite number"
+expectError missing_current read no_current "no column i\\(vq\\)"
 
 exit [expr {$failed > 0}]

@@ -35,9 +35,9 @@ C {devices/iopin.sym} 40 -200 0 0 {name=p3 lab=VPWR}
 C {devices/iopin.sym} 40 -170 0 0 {name=p4 lab=VGND}
 C {devices/iopin.sym} 40 -140 0 0 {name=p5 lab=VPB}
 C {devices/iopin.sym} 40 -110 0 0 {name=p6 lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -80 0 0 {name=MPU1
+C {sky130_fd_pr/pfet_01v8.sym} 300 -80 0 0 {name=MPU1
 W=0.42
-L=0.15
+L=0.23
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -46,7 +46,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MPD1
@@ -69,9 +69,9 @@ C {devices/lab_pin.sym} 320 -140 0 1 {name=l13 lab=VPWR}
 C {devices/lab_pin.sym} 360 -80 0 1 {name=l14 lab=VPB}
 C {devices/lab_pin.sym} 360 80 0 1 {name=l15 lab=VNB}
 C {devices/lab_pin.sym} 320 140 0 1 {name=l16 lab=VGND}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 560 -80 0 0 {name=MPU2
+C {sky130_fd_pr/pfet_01v8.sym} 560 -80 0 0 {name=MPU2
 W=0.42
-L=0.15
+L=0.23
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -80,7 +80,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 560 80 0 0 {name=MPD2

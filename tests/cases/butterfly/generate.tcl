@@ -37,8 +37,11 @@ proc weakInverter {knee} {
     return [list 0.0 1.8 [expr {$knee - 0.34}] 1.8 $knee 0.8 1.8 0.8]
 }
 
-# N-curve, as the current into Q in amperes
-set ncurve {0.0 -10e-6 0.2 0.0 0.5 40e-6 0.8 0.0 1.1 -30e-6 1.5 0.0 1.8 20e-6}
+# N-curves, as the current into Q in amperes
+set ncurve     {0.0 -10e-6 0.2 0.0 0.5 40e-6 0.8 0.0 1.1 -30e-6 1.5 0.0 1.8 20e-6}
+set lowOnly    {0.0 -10e-6 0.2 0.0 1.8 40e-6}
+set highOnly   {0.0 -10e-6 1.0 -30e-6 1.75 0.0 1.8 5e-6}
+set noCrossing {0.0 -10e-6 1.0 -30e-6 1.8 -1e-6}
 
 # ------------------------------------------------------------------------------
 # Writers
@@ -112,8 +115,26 @@ reverse past_vanishing [weakInverter 1.21]
 forward ncurve [inverter 0.6] $ncurve
 reverse ncurve [inverter 0.6]
 
-forward one_crossing [inverter 0.6] {0.0 -10e-6 0.2 0.0 1.8 40e-6}
+forward one_crossing [inverter 0.6] $lowOnly
 reverse one_crossing [inverter 0.6]
+
+forward never_crossing [inverter 0.6] $noCrossing
+reverse never_crossing [inverter 0.6]
+
+forward read_low_vanished [inverter 0.6] $highOnly
+reverse read_low_vanished [weakInverter 1.21]
+
+forward read_high_vanished [weakInverter 1.21] $lowOnly
+reverse read_high_vanished [inverter 0.6]
+
+forward read_no_crossing [inverter 0.6] $noCrossing
+reverse read_no_crossing [weakInverter 1.21]
+
+forward read_narrow_lobe [inverter 0.6] $highOnly
+reverse read_narrow_lobe [weakInverter 1.17]
+
+forward read_open_lobe [inverter 0.6] $highOnly
+reverse read_open_lobe [weakInverter 1.15]
 
 forward short_sweep [inverter 0.6] {} 1.2
 reverse short_sweep [inverter 0.6]
@@ -135,3 +156,27 @@ set lines [split [read $handle] \n]
 close $handle
 lset lines 60 "0.550000 1.800000 1.8OO000 0.550000 0.000000e+00"
 write garbled reverse.dat [join $lines \n]
+
+forward garbled_current [inverter 0.6] $ncurve
+reverse garbled_current [inverter 0.6]
+set path [file join $here garbled_current forward.dat]
+set handle [open $path]
+set lines [split [read $handle] \n]
+close $handle
+lset lines 60 [string map {e-05 e-O5} [lindex $lines 60]]
+write garbled_current forward.dat [join $lines \n]
+
+# A forward curve without the current column
+forward no_current [inverter 0.6] $ncurve
+reverse no_current [inverter 0.6]
+set path [file join $here no_current forward.dat]
+set handle [open $path]
+set text {}
+foreach line [split [string trimright [read $handle] \n] \n] {
+    if {[string index $line 0] ne "#"} {
+        set line [join [lrange [regexp -all -inline {\S+} $line] 0 end-1]]
+    }
+    append text $line \n
+}
+close $handle
+write no_current forward.dat $text

@@ -1,0 +1,108 @@
+# ==============================================================================
+# test_mc.tcl
+# Unit tests of the Monte Carlo statistics
+# ==============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+source benches/mc.tcl
+set failed 0
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc report {name reason} {
+    global failed
+    if {$reason eq ""} {
+        puts "PASS $name"
+    } else {
+        incr failed
+        puts "FAIL $name: $reason"
+    }
+}
+
+# expected holds name, value and tolerance triples
+proc expectStatistics {name values expected} {
+    if {[catch {statistics $values} result]} {
+        report $name "failed: $result"
+        return
+    }
+    foreach {key want tolerance} $expected {
+        set got [dict get $result $key]
+        if {abs($got - $want) > $tolerance} {
+            report $name "$key is $got, expected $want within $tolerance"
+            return
+        }
+    }
+    report $name ""
+}
+
+proc expectError {name values pattern} {
+    if {![catch {statistics $values} result]} {
+        report $name "returned $result"
+    } elseif {![regexp $pattern $result]} {
+        report $name "message does not say '$pattern': $result"
+    } else {
+        report $name ""
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Statistics
+# ------------------------------------------------------------------------------
+
+# Deviations of 5, 5, 15 and 15 mV about 705 mV: sigma = sqrt(500 / 3)
+expectStatistics hand_calculated {700 710 690 720} {
+    count    4       0
+    mean     705     1e-9
+    sigma    12.9099 1e-4
+    least    690     0
+    greatest 720     0
+}
+
+expectStatistics rising_order {690 700 710 720} {
+    least    690 0
+    greatest 720 0
+    sigma    12.9099 1e-4
+}
+
+expectStatistics falling_order {720 710 700 690} {
+    least    690 0
+    greatest 720 0
+    sigma    12.9099 1e-4
+}
+
+expectStatistics negative_values {-3.5 -1.25 -5.0} {
+    mean     -3.25 1e-9
+    least    -5.0  0
+    greatest -1.25 0
+}
+
+# Two values are the fewest with a sample sigma, here sqrt(2)
+expectStatistics two_values {1 3} {
+    mean  2      1e-9
+    sigma 1.4142 1e-4
+}
+
+expectStatistics equal_values {354.2 354.2 354.2} {
+    sigma 0     0
+    least 354.2 0
+}
+
+expectError one_value {354.2} "too few"
+expectError no_values {} "too few"
+
+# ------------------------------------------------------------------------------
+# Garbled values
+# ------------------------------------------------------------------------------
+
+expectError garbled_value {700 7O0 710} "'7O0' is not a finite number"
+expectError nan_value {700 nan 710} "'nan' is not a finite number"
+expectError infinite_value {700 Inf 710} "'Inf' is not a finite number"
+expectError overflow_value {700 1e400 710} "'1e400' is not a finite number"
+expectError hexadecimal_value {700 0x2BC 710} "'0x2BC' is not a finite number"
+expectError empty_value {700 {} 710} "'' is not a finite number"
+
+exit [expr {$failed > 0}]
