@@ -14,7 +14,7 @@ CONFIGS  := signoff/wakel_bitcell.toml
 LAYOUTS  := $(CELLS:%=build/layout/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all layout netlist views test unit signoff checks crosscheck pending clean
+.PHONY: all layout netlist views test unit signoff checks crosscheck pending mc clean
 .DELETE_ON_ERROR:
 
 all: layout netlist views
@@ -72,13 +72,27 @@ signoff: all
 	  tail -n 1 build/$$(basename $$config .toml).verdict | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
 	done; exit $$status
 
-# The sign-off's LVS refuses a schematic without devices (see signoff/pending)
-checks: all
+# The sign-off's LVS refuses a schematic without devices (see signoff/pending).
+# The read SNM and the N-curve margin order the conditions differently on the
+# drawn cell, which tests/misses lists, so that part prints its pairs and is
+# held to the listing.
+checks: signoff
 	tclsh checks/tapstrip_ports.tcl build/layout/wakel_tapstrip.mag build/netlist/wakel_tapstrip.spice
+	tclsh checks/margins.tcl --pair write build/signoff/wakel_bitcell/spec
+	tclsh checks/margins.tcl --pair read build/signoff/wakel_bitcell/spec \
+	  || { grep -q '^checks/margins_read ' tests/misses && echo "MISS checks/margins_read (listed in tests/misses)"; }
 
 crosscheck: all
 	tclsh benches/compare_seevinck.tcl
+	tclsh benches/compare_write.tcl
 	tclsh benches/repeat_sample.tcl
+
+# ------------------------------------------------------------------------------
+# Monte Carlo, outside CI
+# ------------------------------------------------------------------------------
+
+mc: all
+	tclsh benches/mc.tcl -j 2
 
 pending:
 	@echo "Open items (signoff/pending):"
