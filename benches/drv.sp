@@ -105,7 +105,9 @@ while mode lt 2
   alterparam store = 0
   alterparam rforce = 1e3
   reset
-  dc VQ 0 $&supply 1e-3
+  let start = -0.02
+  let stop = supply + 0.02
+  dc VQ $&start $&stop 1e-3
   let current = -i(vq)
   let points = length(current)
   let above = current gt 0
@@ -118,7 +120,16 @@ while mode lt 2
   let worst_rise = {$sweep}.rise
   let visits = visits + 1
 
-  * QB is an inverter's output, so a rise along the sweep is a solver failure
+  * QB is an inverter's output, so a rise along the sweep is a solver failure.
+  * The sweep reaches 20 mV past each rail, where the cell's current has a
+  * known sign, so an even count of crossings is a glitch.
+  let odd = found - 2 * floor(found / 2 + 0.01)
+  if abs(odd - 1) gt 0.01
+    echo "error: the N-curve crosses zero $&found times at $&supply V, an even count"
+    setplot $sweep
+    wrdata unconverged.dat v(qb) current
+    quit 1
+  end
   if worst_rise gt 1e-4
     echo "error: QB rises by $&worst_rise V along the sweep at $&supply V, so the curve did not converge"
     setplot $sweep
