@@ -85,6 +85,7 @@ checks: signoff
 crosscheck: all
 	tclsh benches/compare_seevinck.tcl
 	tclsh benches/compare_write.tcl
+	tclsh benches/compare_drv.tcl
 	tclsh benches/repeat_sample.tcl
 
 # ------------------------------------------------------------------------------

@@ -4,12 +4,12 @@
 * Data-retention voltage of the 6T bitcell
 * ==============================================================================
 
-* At -40 C and a few hundred millivolts the cell's currents are femtoamperes.
-* gmin is lowered so that it carries less than they do, and abstol with it.
-* reltol stays at its default, because any tighter value cannot be met at
-* these currents, and Newton then accepts unconverged points where the swept
-* curve steps between two branches.
-.options gmin=1e-15 reltol=1e-3 vntol=1e-9 abstol=1e-18
+* At -40 C and a few hundred millivolts the cell's currents are some 1e-17 A.
+* gmin is lowered below them, because at 1e-15 it still moved the DRV at
+* -40 C by 39 mV, and abstol with it. reltol stays at its default, because
+* any tighter value cannot be met at these currents, and Newton then accepts
+* unconverged points where the swept curve steps between two branches.
+.options gmin=1e-18 reltol=1e-3 vntol=1e-9 abstol=1e-18
 
 * ------------------------------------------------------------------------------
 * Search
@@ -17,7 +17,7 @@
 
 .csparam top      = 0.70
 .csparam stepsize = 0.025
-.csparam lowest   = 0.05
+.csparam lowest   = 0.025
 .csparam halvings = 6
 .param   store    = 1
 
