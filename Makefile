@@ -14,7 +14,7 @@ CONFIGS  := signoff/wakel_bitcell.toml
 LAYOUTS  := $(CELLS:%=build/layout/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all layout netlist views test unit signoff checks crosscheck pending mc clean
+.PHONY: all layout netlist views test unit signoff checks crosscheck pending mc study clean
 .DELETE_ON_ERROR:
 
 all: layout netlist views
@@ -94,6 +94,13 @@ crosscheck: all
 
 mc: all
 	tclsh benches/mc.tcl -j 2
+
+# ------------------------------------------------------------------------------
+# Bitcell sizing study, outside CI
+# ------------------------------------------------------------------------------
+
+study: netlist
+	tclsh benches/cell_study.tcl -j 3
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -334,16 +334,18 @@ expectDrv floor_far floor_far [expr {25 - $rounding}] [expr {25 + $rounding}] \
 # Broken cells
 # ------------------------------------------------------------------------------
 
-# Rising output
-expectDrv ripple_inside ripple_inside [expr {100 - $rounding}] [expr {100 + $bracket + $rounding}]
-expectFailure ripple_past benches/drv.sp [standin ripple_past] {vdd 1.8} \
-    {^error: QB rises by .* along the sweep at 0\.7 V}
+# Rising output, which counts as a lost second state
+expectDrv ripple_inside ripple_inside [expr {100 - $rounding}] [expr {100 + $bracket + $rounding}] \
+    {} {{^note: .* did not converge}}
+expectDrv ripple_past ripple_past [expr {700 - $rounding}] [expr {700 + $rounding}] \
+    {{^note: QB rises by .* along the sweep at 0\.7 V, so the sweep did not converge} {^note: 1 sweeps did not converge}}
 
-# Even count of crossings
+# Even count of crossings, which counts as a lost second state
 set threshold [offsetThreshold 0.100 -0.019]
-expectDrv offset_inside offset_inside $threshold [expr {$threshold + $bracket + $rounding}]
-expectFailure offset_past benches/drv.sp [standin offset_past] {vdd 1.8} \
-    {^error: the N-curve crosses zero .* times at 0\.7 V, an even count$}
+expectDrv offset_inside offset_inside $threshold [expr {$threshold + $bracket + $rounding}] \
+    {} {{^note: .* an even count}}
+expectDrv offset_past offset_past [expr {700 - $rounding}] [expr {700 + $rounding}] \
+    {{^note: the N-curve crosses zero 2 times at 0\.7 V, an even count}}
 
 # Starting state at vdd
 expectDrv weak_inside weak_inside [expr {700 - $rounding}] [expr {700 + $rounding}] {{^note: no second state}}

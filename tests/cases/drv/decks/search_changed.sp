@@ -97,6 +97,7 @@ let lost = 0
 let mode = 0
 let halved = 0
 let visits = 0
+let unsettled = 0
 
 while mode lt 2
   * The sweep starts from a nodeset of the state at Q = 0, because at -40 C
@@ -122,24 +123,31 @@ while mode lt 2
 
   * QB is an inverter's output, so a rise along the sweep is a solver failure.
   * The sweep reaches 20 mV past each rail, where the cell's current has a
-  * known sign, so an even count of crossings is a glitch.
+  * known sign, so an even count of crossings is a glitch. Either counts as a
+  * lost second state, which can only raise the figure. The first such sweep
+  * is kept for inspection.
+  let converged = 1
   let odd = found - 2 * floor(found / 2 + 0.01)
   if abs(odd - 1) gt 0.01
-    echo "error: the N-curve crosses zero $&found times at $&supply V, an even count"
-    setplot $sweep
-    wrdata unconverged.dat v(qb) current
-    quit 1
+    echo "note: the N-curve crosses zero $&found times at $&supply V, an even count, so the supply counts as lost"
+    let converged = 0
   end
   if worst_rise gt 1e-4
-    echo "error: QB rises by $&worst_rise V along the sweep at $&supply V, so the curve did not converge"
-    setplot $sweep
-    wrdata unconverged.dat v(qb) current
-    quit 1
+    echo "note: QB rises by $&worst_rise V along the sweep at $&supply V, so the sweep did not converge and the supply counts as lost"
+    let converged = 0
+  end
+  if converged eq 0
+    if unsettled eq 0
+      setplot $sweep
+      wrdata unconverged.dat v(qb) current
+      setplot const
+    end
+    let unsettled = unsettled + 1
   end
   destroy all
   echo "note: $&found crossings at $&supply V"
 
-  let second = found gt 2.5
+  let second = (found gt 2.5) * converged
   if mode eq 0
     if second
       let kept = supply
@@ -187,6 +195,9 @@ if lost eq 0
   echo "note: a second state holds down to $&lowest V, so the DRV is at most that"
 end
 echo "note: $&visits supplies visited, bracket $&kept V to $&lost V"
+if unsettled gt 0
+  echo "note: $&unsettled sweeps did not converge and counted as lost"
+end
 print drv_mv
 
 quit 0
