@@ -522,6 +522,7 @@ proc crossCheck {name row judged call} {
         fail "$name: signoff sim printed [llength $lines] lines for row [dict get $row name], where one was expected"
     }
     lassign [lindex $lines 0] status value
+    set status [string map {missed unmet} $status]
     set worst [dict get $judged worst]
     if {abs($value - $worst) > max(1e-3, 1e-4 * abs($worst)) || $status ne [dict get $judged status]} {
         fail "$name: row [dict get $row name] is $status at $value in signoff sim, $worst here"
