@@ -109,6 +109,10 @@ proc expectDrv {name case low high {notes {}} {absent {}}} {
         report $name "exit code $exitCode: [flat $output]"
         return
     }
+    if {[regexp -line {^Error: .*$} $output line]} {
+        report $name "ngspice printed '$line'"
+        return
+    }
     if {[regexp -line {^error: .*$} $output line]} {
         report $name "exited 0 after '$line'"
         return
@@ -338,7 +342,7 @@ expectDrv floor_far floor_far [expr {25 - $rounding}] [expr {25 + $rounding}] \
 expectDrv ripple_inside ripple_inside [expr {100 - $rounding}] [expr {100 + $bracket + $rounding}] \
     {} {{^note: .* did not converge}}
 expectDrv ripple_past ripple_past [expr {700 - $rounding}] [expr {700 + $rounding}] \
-    {{^note: QB rises by .* along the sweep at 0\.7 V, so the sweep did not converge} {^note: 1 sweeps did not converge}}
+    {{^note: QB rises at .* points along the sweep at 0\.7 V in sweep 3} {^note: sweep 3 at 0\.7 V did not converge} {^note: no sweep converged at 0\.7 V} {^note: 3 sweeps did not converge, and 1 supplies counted as lost}}
 
 # Even count of crossings, which counts as a lost second state
 set threshold [offsetThreshold 0.100 -0.019]

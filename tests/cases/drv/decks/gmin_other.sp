@@ -97,56 +97,102 @@ let lost = 0
 let mode = 0
 let halved = 0
 let visits = 0
+let retried = 0
 let unsettled = 0
 
 while mode lt 2
-  * The sweep starts from a nodeset of the state at Q = 0, because at -40 C
-  * the operating point cannot reach it from the last sweep's end.
-  alterparam level = $&supply
-  alterparam store = 0
-  alterparam rforce = 1e3
-  reset
-  let start = -0.02
-  let stop = supply + 0.02
-  dc VQ $&start $&stop 1e-3
-  let current = -i(vq)
-  let points = length(current)
-  let above = current gt 0
-  let change = above[1,points - 1] ne above[0,points - 2]
-  let crossings = mean(change) * (points - 1)
-  let rise = vecmax(v(qb)[1,points - 1] - v(qb)[0,points - 2])
-  set sweep = $curplot
-  setplot const
-  let found = {$sweep}.crossings
-  let worst_rise = {$sweep}.rise
-  let visits = visits + 1
 
-  * QB is an inverter's output, so a rise along the sweep is a solver failure.
-  * The sweep reaches 20 mV past each rail, where the cell's current has a
-  * known sign, so an even count of crossings is a glitch. Either counts as a
-  * lost second state, which can only raise the figure. The first such sweep
-  * is kept for inspection.
-  let converged = 1
-  let odd = found - 2 * floor(found / 2 + 0.01)
-  if abs(odd - 1) gt 0.01
-    echo "note: the N-curve crosses zero $&found times at $&supply V, an even count, so the supply counts as lost"
-    let converged = 0
-  end
-  if worst_rise gt 1e-4
-    echo "note: QB rises by $&worst_rise V along the sweep at $&supply V, so the sweep did not converge and the supply counts as lost"
-    let converged = 0
-  end
-  if converged eq 0
-    if unsettled eq 0
-      setplot $sweep
-      wrdata unconverged.dat v(qb) current
-      setplot const
+  * Up to three sweeps are tried at each supply: upward from a nodeset of the
+  * state at Q = 0, downward from the state at Q = vdd, and upward in half
+  * steps. At -40 C the operating point cannot reach the sweep's start from
+  * the last sweep's end, and a sweep that fails once often passes from
+  * another start.
+  let attempt = 0
+  let converged = 0
+  while converged eq 0
+    if attempt ge 3
+      break
     end
+    alterparam level = $&supply
+    alterparam store = 0
+    let start = -0.02
+    let stop = supply + 0.02
+    let pitch = 1e-3
+    if attempt eq 1
+      alterparam store = 1
+      let start = supply + 0.02
+      let stop = -0.02
+      let pitch = -1e-3
+    end
+    if attempt eq 2
+      let pitch = 0.5e-3
+    end
+    alterparam rforce = 1e3
+    reset
+    dc VQ $&start $&stop $&pitch
+    * QB is an inverter's output, so a rise along the sweep of more than a
+    * tenth of the step marks a point that Newton left unconverged. Up to two
+    * such rises are mended by giving the points beside them the crossing
+    * state of the point before, and more fail the sweep.
+    let current = -i(vq)
+    let points = length(current)
+    let above = current gt 0
+    let rising = (v(qb)[1,points - 1] - v(qb)[0,points - 2]) * pitch / abs(pitch)
+    let bad = rising gt 0.1 * abs(pitch)
+    let rises = mean(bad) * (points - 1)
+    let ends = bad[0] + bad[points - 2]
+    if rises gt 0.5
+      let index = 1
+      while index lt points - 1
+        if bad[index - 1] or bad[index]
+          let above[index] = above[index - 1]
+        end
+        let index = index + 1
+      end
+    end
+    let change = above[1,points - 1] ne above[0,points - 2]
+    let crossings = mean(change) * (points - 1)
+    set sweep = $curplot
+    setplot const
+    let found = {$sweep}.crossings
+    let mended = {$sweep}.rises
+    let at_ends = {$sweep}.ends
+    let visits = visits + 1
+    let attempt = attempt + 1
+
+    * The sweep reaches 20 mV past each rail, where the cell's current has a
+    * known sign, so an even count of crossings is a glitch.
+    let converged = 1
+    if mended gt 0.5
+      echo "note: QB rises at $&mended points along the sweep at $&supply V in sweep $&attempt"
+    end
+    if mended gt 2.5 or at_ends gt 0.5
+      echo "note: sweep $&attempt at $&supply V did not converge"
+      let converged = 0
+    end
+    let odd = found - 2 * floor(found / 2 + 0.01)
+    if abs(odd - 1) gt 0.01
+      echo "note: the N-curve crosses zero $&found times at $&supply V, an even count, in sweep $&attempt"
+      let converged = 0
+    end
+    if converged eq 0
+      if retried eq 0
+        setplot $sweep
+        wrdata unconverged.dat v(qb) current
+        setplot const
+      end
+      let retried = retried + 1
+    end
+    destroy all
+  end
+
+  * A supply where no sweep converged counts as a lost second state, which
+  * can only raise the figure.
+  if converged eq 0
+    echo "note: no sweep converged at $&supply V, so the supply counts as lost"
     let unsettled = unsettled + 1
   end
-  destroy all
   echo "note: $&found crossings at $&supply V"
-
   let second = (found gt 2.5) * converged
   if mode eq 0
     if second
@@ -195,8 +241,8 @@ if lost eq 0
   echo "note: a second state holds down to $&lowest V, so the DRV is at most that"
 end
 echo "note: $&visits supplies visited, bracket $&kept V to $&lost V"
-if unsettled gt 0
-  echo "note: $&unsettled sweeps did not converge and counted as lost"
+if retried gt 0
+  echo "note: $&retried sweeps did not converge, and $&unsettled supplies counted as lost"
 end
 print drv_mv
 
