@@ -75,12 +75,17 @@ signoff: all
 # The sign-off's LVS refuses a schematic without devices (see signoff/pending).
 # The read SNM and the N-curve margin order the conditions differently on the
 # drawn cell, which tests/misses lists, so that part prints its pairs and is
-# held to the listing.
+# held to the listing. An error of the check itself still fails.
 checks: signoff
 	tclsh checks/tapstrip_ports.tcl build/layout/wakel_tapstrip.mag build/netlist/wakel_tapstrip.spice
 	tclsh checks/margins.tcl --pair write build/signoff/wakel_bitcell/spec
-	tclsh checks/margins.tcl --pair read build/signoff/wakel_bitcell/spec \
-	  || { grep -q '^checks/margins_read ' tests/misses && echo "MISS checks/margins_read (listed in tests/misses)"; }
+	@output=$$(tclsh checks/margins.tcl --pair read build/signoff/wakel_bitcell/spec 2>&1); status=$$?; \
+	  echo "$$output"; \
+	  if [ $$status -ne 0 ]; then \
+	    if echo "$$output" | grep -q '^error:'; then exit 1; fi; \
+	    grep -q '^checks/margins_read ' tests/misses || exit 1; \
+	    echo "MISS checks/margins_read (listed in tests/misses)"; \
+	  fi
 
 crosscheck: all
 	tclsh benches/compare_seevinck.tcl
