@@ -12,7 +12,8 @@ On a fresh machine with the tools below, two commands build and test the library
     make test
 
 `make` builds every layout, netlist and view under build/.
-`make test` runs the unit tests of the project's own scripts, then `signoff run` on each configuration under signoff/, then the second-method comparisons, and prints the open items of signoff/pending.
+`make test` runs the unit tests of the project's own scripts, then `signoff run` on each configuration under signoff/, then the project's own checks and the second-method comparisons, and prints the open items of signoff/pending.
+`make mc` (the 500-sample Monte Carlo) and `make study` (the bitcell sizing study) run outside CI and write docs/mc.md and docs/cell_study.md.
 .ci/run installs the Debian packages that are missing and calls `make test` with an empty HOME.
 
 ## Tools

@@ -6,7 +6,6 @@
 
 wakel_bitcell is a six-transistor cell drawn with the ordinary SKY130 logic rules, without a core-area layer or a special SRAM device.
 It is assembled from one wakel_pair, the cross-coupled inverters, and two wakel_access devices that share their storage-node diffusion with the pull-downs.
-The pull-ups are pfet_01v8_hvt devices, which lower the cell's leakage to the supply.
 Every device is painted by the project's generator, because the kit's device generators add contacts and spacing that a bitcell cannot afford.
 
 The device sizes are given in the following table.
@@ -14,26 +13,28 @@ The device sizes are given in the following table.
 | Device | Model | W (um) | L (um) | Count |
 |---|---|---|---|---|
 | pull-down | sky130_fd_pr__nfet_01v8 | 0.64 | 0.15 | 2 |
-| pull-up | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 0.15 | 2 |
+| pull-up | sky130_fd_pr__pfet_01v8 | 0.42 | 0.23 | 2 |
 | access | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 2 |
 
 The cell ratio is CR = (W/L) of the pull-down over (W/L) of the access device, and the pull-up ratio is PR = (W/L) of the pull-up over (W/L) of the access device.
-The drawn cell has CR = 1.52 and PR = 1.00.
+The cell has CR = 1.52 and PR = 0.65.
+
+The pull-ups are standard-threshold devices with a long channel, chosen by the data-retention rows first and by leakage second (section 1.7).
 
 ### 1.2 Site and Cell Sizes
 
 Every cell of the library is a row cell on wakel_site, which is 0.04 um wide and 2.45 um high.
 The site height is the bitcell pitch along the bit line.
 The site width is a placement grid and not the bitcell pitch, because the tap strip and the primitives are narrower than the bitcell and must also fall on whole sites.
-The bitcell is 60 sites wide, so its pitch along the word line is 2.40 um.
+The bitcell is 61 sites wide, so its pitch along the word line, and the column pitch of the periphery, is 2.44 um.
 
 The cell sizes are given in the following table, as Magic writes them into the LEF views.
 The area is the bounding box of all drawn layers, which is exactly the site width times the site height for every cell (design review DR-12).
 
 | Cell | Width (um) | Height (um) | Area (um^2) |
 |---|---|---|---|
-| wakel_bitcell | 2.40 | 2.45 | 5.88 |
-| wakel_pair | 1.92 | 2.45 | 4.704 |
+| wakel_bitcell | 2.44 | 2.45 | 5.978 |
+| wakel_pair | 1.96 | 2.45 | 4.802 |
 | wakel_access | 0.96 | 2.45 | 2.352 |
 | wakel_tapstrip | 0.84 | 2.45 | 2.058 |
 
@@ -71,80 +72,150 @@ Every row of the bitcell is judged at each process corner of the following table
 | sf | sf | typical |
 | fs | fs | typical |
 
-Note that the kit names the nfet first in its skewed corners.
-In sf the nfet is fast (threshold 27 mV lower, mobility 5% higher than tt) and the hvt pfet is slow (threshold 34 mV higher in magnitude, mobility 10% lower), and fs is the opposite skew.
+Note that the kit's skewed corners do not name the nfet first.
+In sf the nfet is fast and the pfet slow, as the saturation currents of the kit's models at that corner show, and fs is the opposite skew.
+The read SNM is therefore least at sf, where the pull-ups are weak, and the write trip and the data-retention voltage at fs, where they are strong.
 
 ### 1.5 Measurement
 
-The hold and read butterflies come from one instance of the cell.
-Q is forced through a source and QB is read, and then QB is forced and Q is read, in the same run, so that a mismatch sample is one cell (design review DR-8).
+Every bench simulates one instance of the extracted cell, so that a mismatch sample is one cell (design review DR-8).
+
+The hold and read butterflies force Q through a source and read QB, and then force QB and read Q, in the same run.
 The sweeps step by 1 mV.
 Each lobe's static noise margin is the side of the largest square that fits in it, found in axes rotated by 45 degrees.
 The reported SNM is min(SNMH, SNML).
 In the hold bench the word line is low, and in the read bench the word line and both bit lines are at the supply.
 The read bench also records the current drawn from the Q source in the forward sweep, the N-curve.
 Its static voltage noise margin (SVNM) is the distance from the first zero crossing to the second, and its static current noise margin (SINM) is the peak current between them.
+A read lobe that vanishes in a mismatch sample prints an SNM, SVNM and SINM of 0.
 
-The largest-square method is compared at tt, 27 C and 1.8 V with Seevinck's rotated-source circuit in separate decks.
-The two must agree within 2 mV.
-In run S1-1X they agree within 0.01 mV for both lobes of the hold and the read butterfly.
+The write bench holds the word line high and ramps one bit line from the supply to 0 V over 8 us, after an operating point that is checked to hold the opposite data.
+The write trip is the bit-line voltage at which Q crosses QB, and trip_mv is the lower of writing 0 through BL and writing 1 through BLB.
+In the same run the word line is then ramped from 0 V with that bit line at 0 V, and the word-line margin is the supply minus the word-line voltage at the flip.
+A ramp is used because a DC sweep of the bit line can jump to the written state near its start and print a false margin (design review DR-6).
+A trace in which Q minus QB changes sign more than once, or never, voids the run.
+
+The data-retention bench first checks that the cell holds both states at the corner's supply.
+It then lowers the supply, with the bit lines and the n-well, from 0.70 V in steps of 25 mV, and at each step forces Q through 1 kohm from 20 mV below 0 V to 20 mV above the supply while QB is free.
+Each zero crossing of the forcing current is a point where the two curves of the hold butterfly meet, so the hold SNM is above zero exactly while the current crosses zero three times.
+At the first step with a single crossing, six bisections follow, and the DRV is the lowest supply that kept three crossings, within 0.4 mV above the true value.
+The bench runs with gmin of 1e-18, because the cell's currents at -40 C and some 50 mV are near 1e-17 A, and with ngspice's default reltol, because tighter values leave unconverged points at -40 C.
+Each supply is swept up to three times, from the state at Q = 0, from the state at Q = vdd and in half steps, until a sweep converges.
+A rise of QB along a sweep marks a point that Newton left unconverged, and up to two such points take the crossing state of the point before them, while more, or an even count of crossings, fail the sweep.
+A supply where no sweep converges counts as a lost second state, which can only raise the DRV.
+
+The leakage bench holds Q low with the word line low and both bit lines at the supply, and reads the current of each source at the operating point.
 
 ### 1.6 Sign-off Figures
 
-All figures of this section come from run S1-1 of section 2, on the extracted cell.
+All figures of this section come from run S1-2 of section 2, on the extracted cell.
 The rows of the specification are given in the following table, each with its worst condition.
 
 | Row | Limit | Worst | Condition | Status |
 |---|---|---|---|---|
-| hold_snm | at least 300 mV | 549.5 mV | sf, -40 C, 1.62 V | met |
-| read_snm | at least 150 mV | 234.5 mV | sf, 125 C, 1.62 V | met |
-| bitcell_area | at most 8 um^2 | 5.88 um^2 | bounding box | met |
-| bitcell_area_small (stretch) | at most 6 um^2 | 5.88 um^2 | bounding box | met |
-| read_snm_3sigma (stretch) | at least 100 mV | 221.0 mV | tt, 125 C, 1.62 V, 40 samples | met |
-| write_margin | at least 250 mV | | | not measured, stage 1, part 2 |
-| drv | at most 450 mV | | | not measured, stage 1, part 2 |
-| drv_mc | at most 450 mV | | | not measured, stage 1, part 2 |
+| hold_snm | at least 300 mV | 557.4 mV | sf, -40 C, 1.62 V | met |
+| read_snm | at least 150 mV | 237.5 mV | sf, 125 C, 1.62 V | met |
+| write_margin | at least 250 mV | 480.5 mV | fs, -40 C, 1.62 V | met |
+| drv | at most 450 mV | 325.4 mV | fs, 125 C | met |
+| drv_mc | at most 450 mV, every sample | 237.5 mV | tt, 125 C, 40 samples | met |
+| bitcell_area | at most 8 um^2 | 5.978 um^2 | bounding box | met |
+| bitcell_area_small (stretch) | at most 6 um^2 | 5.978 um^2 | bounding box | met |
+| read_snm_3sigma (stretch) | at least 100 mV | 217.1 mV | tt, 125 C, 1.62 V, 40 samples | met |
 
-The least value of each figure at each process corner, over the nine supply and temperature conditions, is given in the following table.
+The least value of each figure at each process corner, over the nine supply and temperature conditions, and the greatest DRV over the three temperatures, are given in the following table.
 
-| Corner | Hold SNM (mV) | Read SNM (mV) | SVNM (mV) | SINM (uA) |
-|---|---|---|---|---|
-| tt | 635.4 | 311.5 | 534.7 | 136.7 |
-| ss | 631.7 | 337.2 | 516.0 | 122.9 |
-| ff | 608.3 | 279.7 | 544.7 | 147.3 |
-| sf | 549.5 | 234.5 | 377.6 | 119.3 |
-| fs | 653.8 | 378.0 | 627.3 | 138.1 |
+| Corner | Hold SNM (mV) | Read SNM (mV) | SVNM (mV) | SINM (uA) | Write trip (mV) | Word-line margin (mV) | DRV (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 633.0 | 310.0 | 525.6 | 135.9 | 612.4 | 634.4 | 160.5 |
+| ss | 649.9 | 348.3 | 562.7 | 124.7 | 544.7 | 565.7 | 155.1 |
+| ff | 608.4 | 270.9 | 489.6 | 143.8 | 671.1 | 690.9 | 160.5 |
+| sf | 557.4 | 237.5 | 387.1 | 119.9 | 750.0 | 781.8 | 204.3 |
+| fs | 657.3 | 373.1 | 616.4 | 137.2 | 480.5 | 493.6 | 325.4 |
 
-At tt, 27 C and 1.8 V the cell has a hold SNM of 705.8 mV, a read SNM of 354.2 mV, an SVNM of 610.8 mV and an SINM of 197.3 uA.
-The read SNM is least at 125 C and 1.62 V on every corner, while the SVNM of sf, ss and tt is least at -40 C and 1.62 V.
-At sf, -40 C and 1.62 V the N-curve crosses zero five times, and its SVNM of 377.6 mV is measured between the first two crossings.
+At tt, 27 C and 1.8 V the cell has a hold SNM of 702.7 mV, a read SNM of 350.6 mV, an SVNM of 610.1 mV, an SINM of 195.7 uA, a write trip of 730.5 mV, a word-line margin of 757.0 mV and a DRV of 75.8 mV.
+The read SNM is least at 125 C and 1.62 V on every corner, while the SVNM of sf, tt and ff is least at -40 C and 1.62 V.
+At sf, -40 C and 1.62 V the N-curve crosses zero five times, and its SVNM is measured between the first two crossings.
+The DRV is greatest at 125 C on every corner but sf, where the slow pull-ups set it at -40 C.
 
-Over 40 mismatch samples at tt, the read SNM's mean minus three standard deviations is least at 125 C and 1.62 V, where it is 221.0 mV.
-In run S1-1X, mismatch seed 1 of the hold bench at tt, 27 C and 1.8 V gives SNMH = 701.5 mV and SNML = 714.0 mV in each of two runs, so one sample is one cell with unequal lobes (design review DR-8).
+The project's own margin check (checks/margins.tcl) compares each write trip with its word-line margin and each read SNM with its SVNM at the 45 conditions.
+Both must be positive together, and every pair of conditions whose first figures differ by more than 20 mV must be ordered the same way by the second.
+The write pair agrees at every condition and pair in run S1-2.
+The read pair agrees in sign, but 169 of 820 pairs are ordered the other way, because the SVNM rises with the supply far faster than the read SNM.
+That disagreement is a listed miss of the check and does not stop CI.
 
-### 1.7 Faults
+### 1.7 Sizing and Standby Current
 
-Two faults are planted in copies of the project by the sign-off, and the results of run S1-1 are given in the following table.
+The cell of stage 1, part 1 had hvt pull-ups of W 0.42 um and L 0.15 um, and it lost its second state at 0.45 V at ss, -40 C (design review DR-20).
+Six extracted candidates were run through every row, and they are recorded with their figures in the Wakel Bitcell Sizing Study (run S1-2S).
+The hvt cell's DRV is 505.1 mV at ss, -40 C, where the high threshold leaves its pull-up too weak to hold the high node against the pull-down's leakage.
+Standard pull-ups of L 0.15 um meet every row, but their DRV reaches 439.4 mV at fs, 125 C, with no room for mismatch.
+Lengthening the pull-up lowers the DRV at fs, where the pull-ups are strong, and raises the write trip, at a small cost in read SNM.
+The cell is 61 sites wide with pull-up lengths of 0.20 um and 0.23 um and 62 sites wide with 0.25 um, so 0.23 um is the longest candidate that keeps the cell under the 6 um^2 stretch row.
+
+The cost of the choice is standby current, which is given in the following table for the chosen cell and the hvt cell at tt and 1.8 V, with the word line low and both bit lines at the supply (run S1-2S).
+
+| Cell | 27 C (pA) | 125 C (pA) | 256 cells at 125 C (nA) |
+|---|---|---|---|
+| pfet_01v8, L 0.23 um (chosen) | 3.22 | 255 | 65.3 |
+| pfet_01v8_hvt, L 0.15 um | 2.42 | 73.8 | 18.9 |
+
+The chosen cell draws 3.5 times the hvt cell's current at 125 C.
+The footer's leakage row of the tile is a stretch row, and the data-retention rows bind, so the standard pull-ups are kept.
+
+### 1.8 Monte Carlo
+
+In run S1-2, drv_mc holds at each of the 40 mismatch samples at tt and each temperature, and the read SNM's mean minus three standard deviations is least at 125 C and 1.62 V.
+The 500-sample runs of `make mc` (run S1-2M, seeds 1 to 500 at tt) are recorded in the Wakel Bitcell Monte Carlo page, and the condition with the worst sample of each figure is given in the following table.
+
+| Figure | Condition | Mean (mV) | Sigma (mV) | Least (mV) | Greatest (mV) |
+|---|---|---|---|---|---|
+| hold SNM | 125 C, 1.62 V | 619.8 | 15.77 | 568.2 | 660.7 |
+| read SNM | 125 C, 1.62 V | 287.9 | 23.63 | 191.2 | 366.1 |
+| write trip | 125 C, 1.62 V | 597.1 | 48.09 | 424.7 | 751.8 |
+| DRV | 125 C | 186.8 | 28.48 | 125.4 | 271.1 |
+
+In run S1-2X, mismatch seed 1 of the hold bench at tt, 27 C and 1.8 V gives SNMH = 708.7 mV and SNML = 740.4 mV in each of two runs, so one sample is one cell with unequal lobes (design review DR-8).
+
+### 1.9 Second Methods
+
+Each kind of figure that the sign-off does not re-simulate is compared once with a second method by `make crosscheck`, and the results of run S1-2X are given in the following table.
+
+| Figure | Second method | Limit | Result |
+|---|---|---|---|
+| hold and read SNM | Seevinck's rotated-source circuit at tt, 27 C, 1.8 V | 2 mV | within 0.01 mV for both lobes of the hold and the read butterfly |
+| write trip | DC sweep of the bit line at tt, 27 C, 1.8 V | 2 mV | 0.83 mV (730.5 mV against 731.4 mV) |
+| write trip | ramp of half the rate at tt, 27 C, 1.8 V and ss, 125 C, 1.62 V | 1 mV | 0.29 mV at tt and 0.34 mV at ss, for the trip and the word-line margin |
+| DRV | the same search at gmin 1e-21, at tt and each temperature | 5 mV | 0.39 mV at -40 C (39.8 mV against 39.5 mV), none at 27 C and 125 C |
+| DRV | hold transient 20 mV above and below the DRV at tt, 27 C, over an interval set from the decay at -40 C | held above half, lost under 1 mV | decay under 1 mV in 14.2 s at 19.8 mV and -40 C, so a 56.7 s interval; at 95.8 mV the cell keeps 74.8 of its settled 74.8 mV, and at 55.8 mV it falls under 1 mV after 12.8 ms |
+
+### 1.10 Faults
+
+Two faults are planted in copies of the project by the sign-off, and the results of run S1-2 are given in the following table.
 
 | Fault | Change | Expected to fail | Result |
 |---|---|---|---|
 | cut_poly_diffusion | poly-to-diffusion spacing of the generator set to 0.050 um, under the 0.075 um rule | drc | caught, four poly.4 errors in wakel_bitcell |
-| widen_access | access width set to the pull-down width, 0.64 um, in generator and schematic | read_snm | not caught, worst read SNM 154.6 mV at sf, 125 C, 1.98 V |
+| widen_access | access width set to the pull-down width, 0.64 um, in generator and schematic | read_snm | not caught, worst read SNM 151.1 mV at sf, 125 C, 1.98 V |
 
-With the access device as wide as the pull-down (CR = 1.0), the read SNM falls by 98 mV at its worst condition but stays 4.6 mV above the row.
+With the access device as wide as the pull-down (CR = 1.0), the worst read SNM falls from 237.5 mV to 151.1 mV but stays 1.1 mV above the row.
 The fault therefore stays open as wakel_bitcell:faults:widen_access (design review DR-14).
 The cell is not resized to make the fault visible.
 
 ## 2. Runs
 
 Every figure of this datasheet names one of the runs in the following table.
+Runs S1-1 and S1-1X were made on the hvt cell of stage 1, part 1, and the others on the resized cell.
 
 | Run | Command | Commit | Result |
 |---|---|---|---|
 | S1-1 | `taskset -c 0,1 signoff run signoff/wakel_bitcell.toml` | 2a43854 | SIGNOFF OPEN, open only through pending rows |
 | S1-1X | `make crosscheck` | 2a43854 with the seed fix of benches/repeat_sample.tcl | Seevinck within 0.01 mV, seed 1 repeats exactly |
+| S1-2 | `taskset -c 0,1 signoff run signoff/wakel_bitcell.toml` | 964b52e | SIGNOFF OPEN, open only through pending rows |
+| S1-2X | `make crosscheck` | 24765c2 | every comparison within its limit |
+| S1-2S | `make study` | d0fb50c | six candidates, every run gave its figures |
+| S1-2M | `make mc` | 964b52e with documents uncommitted | no sample of the 15,030 runs failed; every sample meets every row |
 
 ## 3. Budget
 
-The sign-off of the bitcell, with extraction, the 45 conditions of each row, 360 mismatch runs and both faults, took 183 s of wall time on 2 cores in run S1-1.
-The write, DRV and Monte Carlo benches of stage 1, part 2 add to it, and the stage must stay under 15 minutes on 2 cores.
+The sign-off of the bitcell, with extraction, the 45 conditions of each row, 360 read and 120 DRV mismatch runs and both faults, took 578 s of wall time on 2 cores in run S1-2, against 183 s for stage 1, part 1 in run S1-1.
+The stage must stay under 15 minutes on 2 cores.
