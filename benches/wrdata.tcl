@@ -1,0 +1,94 @@
+# ==============================================================================
+# wrdata.tcl
+# Reading of ngspice wrdata curves for the reductions
+# ==============================================================================
+
+proc fail {message} {
+    puts stderr "error: $message"
+    exit 1
+}
+
+proc millivolts {value} {
+    return [format %.3f [expr {$value * 1e3}]]
+}
+
+# ------------------------------------------------------------------------------
+# Curve files
+# ------------------------------------------------------------------------------
+
+# A curve file is written by ngspice wrdata with wr_singlescale and
+# wr_vecnames: one line of vector names, then one row of numbers per point
+# of the sweep or ramp named by span. Lines that start with # are comments.
+proc readCurve {path required span} {
+    if {![file isfile $path]} {
+        fail "[file tail $path] is missing from [file dirname $path]"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set names {}
+    set rows {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} continue
+        if {[llength $names] == 0} {
+            set names $fields
+            continue
+        }
+        if {[llength $fields] != [llength $names]} {
+            fail "$path line $lineNumber has [llength $fields] fields where the header names [llength $names]"
+        }
+        foreach field $fields {
+            if {![regexp $number $field] || abs($field) > 1e30} {
+                fail "$path line $lineNumber holds '$field', which is not a finite number"
+            }
+        }
+        lappend rows $fields
+    }
+
+    if {[llength $names] == 0} {
+        fail "$path is empty"
+    }
+    foreach name $required {
+        if {$name ni $names} {
+            fail "$path has no column $name (its header is: $names)"
+        }
+    }
+    if {[llength $rows] < 3} {
+        fail "$path holds [llength $rows] rows, too few for a $span"
+    }
+
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    foreach row $rows {
+        foreach name $names field $row {
+            dict lappend columns $name $field
+        }
+    }
+    return $columns
+}
+
+# ------------------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------------------
+
+proc supplyOf {path columns span} {
+    global supplyLimit
+    set values [dict get $columns v(vpwr)]
+    set supply [lindex $values 0]
+    foreach value $values {
+        if {abs($value - $supply) > $supplyLimit} {
+            fail "$path: v(vpwr) moves during the $span ([millivolts $supply] mV and [millivolts $value] mV)"
+        }
+    }
+    if {$supply <= 0} {
+        fail "$path: v(vpwr) is [millivolts $supply] mV"
+    }
+    return $supply
+}
