@@ -213,9 +213,12 @@ Runs S1-1 and S1-1X were made on the hvt cell of stage 1, part 1, and the others
 | S1-2 | `taskset -c 0,1 signoff run signoff/wakel_bitcell.toml` | 964b52e | SIGNOFF OPEN, open only through pending rows |
 | S1-2X | `make crosscheck` | 24765c2 | every comparison within its limit |
 | S1-2S | `make study` | d0fb50c | six candidates, every run gave its figures |
+| S1-2C | `taskset -c 0,1 bash .ci/run` on a clean clone | f0c86a1 | passed: 161 unit cases, SIGNOFF OPEN, the listed margin miss |
 | S1-2M | `make mc` | 964b52e with documents uncommitted | no sample of the 15,030 runs failed; every sample meets every row |
 
 ## 3. Budget
 
 The sign-off of the bitcell, with extraction, the 45 conditions of each row, 360 read and 120 DRV mismatch runs and both faults, took 578 s of wall time on 2 cores in run S1-2, against 183 s for stage 1, part 1 in run S1-1.
 The stage must stay under 15 minutes on 2 cores.
+Note that run S1-2 shared the machine with run S1-2M, which held the other six cores.
+The whole of .ci/run, with the unit tests, this sign-off, the own checks and the second methods, took 530 s on 2 cores on a clean clone at commit f0c86a1 with an empty HOME (run S1-2C), where the sign-off's rows took 405 s.
