@@ -5,6 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source tests/common.tcl
 
 set script benches/butterfly.tcl
 set cases tests/cases/butterfly
@@ -16,33 +17,7 @@ set failed 0
 
 proc reduce {mode case} {
     global script cases
-    set status [catch {exec tclsh $script $mode [file join $cases $case] 2>@1} output options]
-    set exitCode 0
-    if {$status} {
-        set errorCode [dict get $options -errorcode]
-        set exitCode [expr {[lindex $errorCode 0] eq "CHILDSTATUS" ? [lindex $errorCode 2] : -1}]
-    }
-    return [list $exitCode $output]
-}
-
-proc figures {output} {
-    set values [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    return $values
-}
-
-proc report {name reason} {
-    global failed
-    if {$reason eq ""} {
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $reason"
-    }
+    return [runCommand [list tclsh $script $mode [file join $cases $case]]]
 }
 
 # expected holds name, value and tolerance triples

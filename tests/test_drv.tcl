@@ -5,6 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source tests/common.tcl
 
 source benches/compare_drv.tcl
 
@@ -23,37 +24,6 @@ set rounding 1e-6
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-proc report {name reason} {
-    global failed
-    if {$reason eq ""} {
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $reason"
-    }
-}
-
-proc flat {output} {
-    return [join [split [string trim $output] \n] { | }]
-}
-
-proc writeFile {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc figures {output} {
-    set values [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    return $values
-}
 
 # A case's deck is a title, the header, the stand-in and the bench. The
 # header's parameters are repeated ahead of .end, because the last .param of
@@ -85,13 +55,8 @@ proc simulateCase {name bench standin parameters} {
     writeFile $folder/.spiceinit "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
     writeFile $folder/run.sp [compose $bench $standin $parameters]
     cd $folder
-    set status [catch {exec ngspice -b run.sp 2>@1} output options]
+    lassign [runCommand {ngspice -b run.sp}] exitCode output
     cd $root
-    set exitCode 0
-    if {$status} {
-        set errorCode [dict get $options -errorcode]
-        set exitCode [expr {[lindex $errorCode 0] eq "CHILDSTATUS" ? [lindex $errorCode 2] : -1}]
-    }
     writeFile $folder/run.log $output
     return [list $exitCode $output]
 }

@@ -5,6 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source tests/common.tcl
 
 set script checks/margins.tcl
 set cases  build/tests/margins
@@ -37,13 +38,6 @@ proc conditions {} {
         }
     }
     return $names
-}
-
-proc writeFile {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # Figures of the 45 conditions: the first from 1000 mV and the second from
@@ -84,27 +78,7 @@ proc writeCase {case overrides} {
 
 proc check {arguments} {
     global script
-    set status [catch {exec tclsh $script {*}$arguments 2>@1} output options]
-    set exitCode 0
-    if {$status} {
-        set errorCode [dict get $options -errorcode]
-        set exitCode [expr {[lindex $errorCode 0] eq "CHILDSTATUS" ? [lindex $errorCode 2] : -1}]
-    }
-    return [list $exitCode $output]
-}
-
-proc report {name reason} {
-    global failed
-    if {$reason eq ""} {
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $reason"
-    }
-}
-
-proc flat {output} {
-    return [join [split [string trim $output] \n] { | }]
+    return [runCommand [list tclsh $script {*}$arguments]]
 }
 
 # pattern is a regular expression that one line of the output must match

@@ -5,6 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source tests/common.tcl
 
 source benches/mc.tcl
 set failed 0
@@ -12,16 +13,6 @@ set failed 0
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-proc report {name reason} {
-    global failed
-    if {$reason eq ""} {
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $reason"
-    }
-}
 
 # expected holds name, value and tolerance triples
 proc expectStatistics {name values expected} {

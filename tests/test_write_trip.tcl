@@ -5,6 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source tests/common.tcl
 
 set script benches/write_trip.tcl
 set cases tests/cases/write
@@ -23,33 +24,7 @@ proc reduce {case} {
     } else {
         set command [list tclsh $script [file join $cases $case]]
     }
-    set status [catch {exec {*}$command 2>@1} output options]
-    set exitCode 0
-    if {$status} {
-        set errorCode [dict get $options -errorcode]
-        set exitCode [expr {[lindex $errorCode 0] eq "CHILDSTATUS" ? [lindex $errorCode 2] : -1}]
-    }
-    return [list $exitCode $output]
-}
-
-proc figures {output} {
-    set values [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    return $values
-}
-
-proc report {name reason} {
-    global failed
-    if {$reason eq ""} {
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $reason"
-    }
+    return [runCommand $command]
 }
 
 # expected holds name, value and tolerance triples
