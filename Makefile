@@ -9,12 +9,13 @@ XSCHEMRC := xschem/xschemrc
 PYTHON   := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 CELLS    := wakel_pair wakel_access wakel_bitcell wakel_tapstrip
+TILES    := wakel_array4x4
 CONFIGS  := signoff/wakel_bitcell.toml
 
-LAYOUTS  := $(CELLS:%=build/layout/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(CELLS:%=build/layout/%.gds) $(TILES:%=build/layout/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(TILES:%=build/netlist/%.spice)
 
-.PHONY: all layout netlist views test unit signoff checks crosscheck pending mc study clean
+.PHONY: all layout netlist views test unit signoff checks taps crosscheck pending mc study trends clean
 .DELETE_ON_ERROR:
 
 all: layout netlist views
@@ -25,9 +26,17 @@ all: layout netlist views
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/wakel_cell.tcl layout/wakel_draw.tcl
+$(CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/wakel_cell.tcl layout/wakel_draw.tcl
 	@mkdir -p build/layout build/lef
 	WAKEL_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/wakel_cell.tcl </dev/null >build/layout/$*.out 2>&1 \
+	  || { tail -n 20 build/layout/$*.out; exit 1; }
+	@test -s $@ && test -s build/lef/$*.lef
+
+# Tiles place the row cells' saved layouts, so they follow them
+$(TILES:%=build/layout/%.gds): build/layout/%.gds: layout/wakel_tile.tcl layout/wakel_draw.tcl \
+                                                   build/layout/wakel_bitcell.gds build/layout/wakel_tapstrip.gds
+	@mkdir -p build/layout build/lef
+	WAKEL_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/wakel_tile.tcl </dev/null >build/layout/$*.out 2>&1 \
 	  || { tail -n 20 build/layout/$*.out; exit 1; }
 	@test -s $@ && test -s build/lef/$*.lef
 
@@ -48,13 +57,16 @@ $(NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 
 build/netlist/wakel_bitcell.spice: xschem/wakel_pair.sch xschem/wakel_pair.sym \
                                    xschem/wakel_access.sch xschem/wakel_access.sym
+build/netlist/wakel_array4x4.spice: xschem/wakel_bitcell.sch xschem/wakel_bitcell.sym \
+                                    xschem/wakel_tapstrip.sch xschem/wakel_tapstrip.sym \
+                                    xschem/wakel_pair.sch xschem/wakel_access.sch
 
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
 
 views: layout
-	@for cell in $(CELLS); do cmp -s build/lef/$$cell.lef views/lef/$$cell.lef \
+	@for cell in $(CELLS) $(TILES); do cmp -s build/lef/$$cell.lef views/lef/$$cell.lef \
 	  || echo "note: views/lef/$$cell.lef differs from the built one"; done
 
 # ------------------------------------------------------------------------------
@@ -76,7 +88,7 @@ signoff: all
 # The read SNM and the N-curve margin order the conditions differently on the
 # drawn cell, which tests/misses lists, so that part prints its pairs and is
 # held to the listing. An error of the check itself still fails.
-checks: signoff
+checks: signoff taps
 	tclsh checks/tapstrip_ports.tcl build/layout/wakel_tapstrip.mag build/netlist/wakel_tapstrip.spice
 	tclsh checks/margins.tcl --pair write build/signoff/wakel_bitcell/spec
 	@output=$$(tclsh checks/margins.tcl --pair read build/signoff/wakel_bitcell/spec 2>&1); status=$$?; \
@@ -86,6 +98,12 @@ checks: signoff
 	    grep -q '^checks/margins_read ' tests/misses || exit 1; \
 	    echo "MISS checks/margins_read (listed in tests/misses)"; \
 	  fi
+
+# tap rule of every layout that holds bitcells
+taps: layout
+	@status=0; for tile in $(TILES); do \
+	  echo "$$tile:"; $(PYTHON) checks/tap_distance.py build/layout/$$tile.gds || status=1; \
+	done; exit $$status
 
 crosscheck: all
 	tclsh benches/compare_seevinck.tcl
@@ -106,6 +124,14 @@ mc: all
 
 study: netlist
 	tclsh benches/cell_study.tcl -j 3
+
+# ------------------------------------------------------------------------------
+# Sizing trends against the reference paper, outside CI
+# ------------------------------------------------------------------------------
+
+# The drawn variant is held to the cell that make builds under build/
+trends: layout netlist
+	tclsh benches/trends.tcl -j 4
 
 pending:
 	@echo "Open items (signoff/pending):"
