@@ -3,16 +3,13 @@
 # Bitcell sizing study on extracted candidate layouts
 # ==============================================================================
 
-set usage "usage: tclsh benches/cell_study.tcl ?-j N? ?candidates...?"
+source [file join [file dirname [info script]] variants.tcl]
 
-set config      signoff/wakel_bitcell.toml
-set limits      signoff/wakel_bitcell.limits.toml
+set script      benches/cell_study.tcl
+set usage       "usage: tclsh $script ?-j N? ?--out FILE? ?candidates...?"
 set document    docs/cell_study.md
-set generator   layout/wakel_cell.tcl
 set study       build/study
 set jobs        3
-set cells       {wakel_pair wakel_access wakel_bitcell wakel_tapstrip}
-set matched     {wakel_pair wakel_access wakel_bitcell}
 set reference   standard_l23
 
 # Pull-up flavour, then W and L in um of the pull-up, pull-down and access devices
@@ -25,27 +22,6 @@ set candidates {
     standard_l25_pd20  {standard  0.42 0.25  0.64 0.20  0.42 0.15}
 }
 
-set pullUpModels {
-    standard  sky130_fd_pr__pfet_01v8
-    hvt       sky130_fd_pr__pfet_01v8_hvt
-}
-set nfetModel sky130_fd_pr__nfet_01v8
-
-# Schematic device names of each role, and the devices that each netlist holds
-set roles {
-    XMPU1  pull_up
-    XMPU2  pull_up
-    XMPD1  pull_down
-    XMPD2  pull_down
-    XMAX   access
-}
-set holders {
-    wakel_pair      {XMPU1 XMPU2 XMPD1 XMPD2}
-    wakel_access    {XMAX}
-    wakel_bitcell   {XMPU1 XMPU2 XMPD1 XMPD2 XMAX}
-    wakel_tapstrip  {}
-}
-
 # Benches
 set rowBenches       {hold read write drv}
 set leakageCorner    tt
@@ -53,128 +29,9 @@ set leakageTemps     {27 125}
 set leakageSupply    1.8
 set leakageFigures   {ivpwr_pa ibl_pa istandby_pa}
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
-
-proc readText {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc writeText {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc sameNumber {a b} {
-    return [expr {abs($a - $b) < 1e-6}]
-}
-
-# ------------------------------------------------------------------------------
-# Arguments
-# ------------------------------------------------------------------------------
-
-proc parseArguments {arguments} {
-    global usage jobs candidates
-    set chosen {}
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments argument]
-        if {$argument eq "-j"} {
-            if {![llength $arguments]} {
-                fail "-j needs a value\n$usage"
-            }
-            set arguments [lassign $arguments value]
-            if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1} {
-                fail "-j takes a whole number of at least 1, not '$value'"
-            }
-            set jobs [scan $value %d]
-        } elseif {[string index $argument 0] eq "-"} {
-            fail "unknown option $argument\n$usage"
-        } elseif {![dict exists $candidates $argument]} {
-            fail "no candidate $argument, the study holds [join [dict keys $candidates] {, }]"
-        } elseif {$argument in $chosen} {
-            fail "candidate $argument is named twice"
-        } else {
-            lappend chosen $argument
-        }
-    }
-    if {![llength $chosen]} {
-        set chosen [dict keys $candidates]
-    }
-    return $chosen
-}
-
 # ------------------------------------------------------------------------------
 # Specification rows
 # ------------------------------------------------------------------------------
-
-# The limits file is read line by line, which is enough for its flat tables.
-# A key that the study does not handle stops it, so that no row is judged
-# at conditions other than its own.
-proc readLimits {path} {
-    set corners {}
-    set rows {}
-    set table ""
-    set entry {}
-    foreach line [concat [split [readText $path] \n] {[end]}] {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {$line eq ""} continue
-        if {[regexp {^\[\[?\s*([^]\s]+)\s*\]\]?$} $line -> next]} {
-            if {$table eq "corner"} {
-                dict set corners [dict get $entry name] [dict get $entry vdd]
-            } elseif {$table eq "spec"} {
-                lappend rows $entry
-            }
-            set table $next
-            set entry {}
-            continue
-        }
-        if {$table ni {corner spec}} continue
-        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            fail "$path holds '$line', which the study cannot read"
-        }
-        dict set entry $key [string trim $value \"]
-    }
-
-    set judged {}
-    foreach row $rows {
-        if {[dict exists $row samples]} continue
-        foreach key [dict keys $row] {
-            if {$key ni {name figure min max unit about at stretch}} {
-                fail "row [dict get $row name] has key $key, which the study does not handle"
-            }
-        }
-        set temps {}
-        set supplies {}
-        if {[dict exists $row at]} {
-            set at [dict get $row at]
-            if {![regexp {temp\s*=\s*\[([^]]*)\]} $at -> temps]} {
-                fail "row [dict get $row name] has no temperature list in '$at'"
-            }
-            regexp {vdd\s*=\s*\[([^]]*)\]} $at -> supplies
-            set temps [split [string map {" " ""} $temps] ,]
-            set supplies [split [string map {" " ""} $supplies] ,]
-        }
-        dict set row temps $temps
-        dict set row supplies $supplies
-        dict set row stretch [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true"}]
-        lappend judged $row
-    }
-    return [list $corners $judged]
-}
-
-proc conditionKey {corner temp supply} {
-    set key "$corner [format %g $temp]"
-    if {$supply ne ""} {
-        append key " [format %g $supply]"
-    }
-    return $key
-}
 
 # Every combination of corner, temperature and supply. An empty supply list
 # keeps each corner's own supply, and signoff sim leaves it out of the label.
@@ -191,15 +48,6 @@ proc rowConditions {corners row} {
     return $keys
 }
 
-proc conditionText {key} {
-    lassign $key corner temp supply
-    set text "$corner, $temp C"
-    if {$supply ne ""} {
-        append text ", [format %.2f $supply] V"
-    }
-    return $text
-}
-
 # ------------------------------------------------------------------------------
 # Candidate sizes
 # ------------------------------------------------------------------------------
@@ -211,233 +59,9 @@ proc candidateSizes {name} {
         pull_down [list $pdW $pdL] access [list $axW $axL]]
 }
 
-proc ratio {sizes role} {
-    lassign [dict get $sizes $role] width length
-    lassign [dict get $sizes access] accessWidth accessLength
-    return [expr {($width / $length) / ($accessWidth / $accessLength)}]
-}
-
-proc roleModel {sizes role} {
-    global pullUpModels nfetModel
-    if {$role eq "pull_up"} {
-        return [dict get $pullUpModels [dict get $sizes flavour]]
-    }
-    return $nfetModel
-}
-
-# ------------------------------------------------------------------------------
-# Layout
-# ------------------------------------------------------------------------------
-
-# Magic runs in the candidate's folder with the generator given by its full
-# path, so that the generator's build/layout and build/lef land there. They
-# are moved up afterwards to the layout and lef folders that the sign-off
-# configuration reads under -D build.
-proc buildLayout {name folder} {
-    global env generator cells
-    set sizes [candidateSizes $name]
-    set script [file normalize $generator]
-    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    if {![file isfile $rc]} {
-        return [list "" "$rc is missing"]
-    }
-
-    # candidate environment
-    foreach key [array names env WAKEL_*] {
-        unset env($key)
-    }
-    set env(WAKEL_PULL_UP) [dict get $sizes flavour]
-    foreach {role prefix} {pull_up PU pull_down PD access AX} {
-        lassign [dict get $sizes $role] env(WAKEL_${prefix}_W) env(WAKEL_${prefix}_L)
-    }
-
-    set here [pwd]
-    set failure ""
-    set printed ""
-    foreach cell $cells {
-        set env(WAKEL_CELL) $cell
-        set log [file join $here $folder $cell.out]
-        cd $folder
-        set status [catch {exec magic -dnull -noconsole -rcfile $rc $script </dev/null >& $log} problem]
-        cd $here
-        if {$status} {
-            set lines [split [string trim [readText $log]] \n]
-            set failure "Magic failed on $cell: [lindex $lines end]"
-            break
-        }
-        if {$cell eq "wakel_bitcell"
-                && [regexp -line {^wakel_cell: wakel_bitcell is ([0-9.]+) by ([0-9.]+) um$} [readText $log] -> width height]} {
-            set printed [list $width $height]
-        }
-    }
-    foreach key [array names env WAKEL_*] {
-        unset env($key)
-    }
-    if {$failure ne ""} {
-        return [list "" $failure]
-    }
-
-    foreach view {layout lef} {
-        if {![file isdirectory $folder/build/$view]} {
-            return [list "" "the generator wrote no $folder/build/$view"]
-        }
-        file rename $folder/build/$view $folder/$view
-    }
-    file delete -force [file join $folder build]
-    foreach cell $cells {
-        foreach path [list $folder/layout/$cell.gds $folder/layout/$cell.mag $folder/lef/$cell.lef] {
-            if {![file isfile $path]} {
-                return [list "" "$path was not written"]
-            }
-        }
-    }
-
-    # bitcell size, from the LEF and the generator's own line
-    set lef $folder/lef/wakel_bitcell.lef
-    if {![regexp -line {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [readText $lef] -> width height]} {
-        return [list "" "$lef gives no SIZE"]
-    }
-    if {[llength $printed] != 2} {
-        return [list "" "the generator printed no size for wakel_bitcell"]
-    }
-    if {![sameNumber $width [lindex $printed 0]] || ![sameNumber $height [lindex $printed 1]]} {
-        return [list "" "$lef gives $width by $height um, the generator printed [join $printed { by }] um"]
-    }
-    return [list [list $width $height] ""]
-}
-
-# ------------------------------------------------------------------------------
-# Netlists
-# ------------------------------------------------------------------------------
-
-proc rewriteDevice {line model width length} {
-    set fields [regexp -all -inline {\S+} $line]
-    set modelAt [lsearch -all -regexp $fields {^sky130_fd_pr__[np]fet_01v8(_hvt)?$}]
-    set lengthAt [lsearch -all -regexp -nocase $fields {^L=}]
-    set widthAt [lsearch -all -regexp -nocase $fields {^W=}]
-    if {[llength $modelAt] != 1 || [llength $lengthAt] != 1 || [llength $widthAt] != 1} {
-        error "'$line' has no single model, L and W"
-    }
-    set old [lindex $fields $modelAt]
-    if {[string match *pfet* $old] != [string match *pfet* $model]} {
-        error "'$line' is a [expr {[string match *pfet* $old] ? {pfet} : {nfet}}], and $model is not"
-    }
-    lset fields $modelAt $model
-    lset fields $lengthAt L=$length
-    lset fields $widthAt W=$width
-    return [join $fields " "]
-}
-
-proc writeNetlists {name folder} {
-    global holders roles
-    set sizes [candidateSizes $name]
-    file mkdir $folder/netlist
-    foreach cell [dict keys $holders] {
-        set source build/netlist/$cell.spice
-        set target $folder/netlist/$cell.spice
-        set lines [list "* Generated by benches/cell_study.tcl from $source for candidate $name. Do not edit."]
-        set found {}
-        foreach line [split [readText $source] \n] {
-            set device [string toupper [lindex [regexp -all -inline {\S+} $line] 0]]
-            if {[dict exists $roles $device]} {
-                set role [dict get $roles $device]
-                lassign [dict get $sizes $role] width length
-                if {[catch {rewriteDevice $line [roleModel $sizes $role] $width $length} line]} {
-                    return "$source: $line"
-                }
-                lappend found $device
-            } elseif {[string index $device 0] eq "X" && [regexp {sky130_fd_pr__[np]fet} $line]} {
-                return "$source holds $device, which the study does not size"
-            }
-            lappend lines $line
-        }
-        if {[lsort $found] ne [lsort [dict get $holders $cell]]} {
-            return "$source holds the devices {$found}, where the study rewrites {[dict get $holders $cell]}"
-        }
-        writeText $target [join $lines \n]
-    }
-    return ""
-}
-
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-
-proc runCommand {command} {
-    puts [join $command]
-    set pipe [open |[concat $command [list 2>@1]] r]
-    set lines {}
-    while {[gets $pipe line] >= 0} {
-        puts $line
-        lappend lines $line
-    }
-    set status [catch {close $pipe}]
-    return [list $status $lines]
-}
-
-# LVS of the candidate's primitives and bitcell against its own netlists.
-# signoff sim simulates an extraction even where it does not match the
-# schematic, so signoff extract, which runs the match, is the gate.
-proc matchLayout {folder out} {
-    global config jobs matched
-    file delete -force $out
-    set command [list signoff extract -j $jobs -D build=$folder --out $out --to $folder/extracted $config {*}$matched]
-    lassign [runCommand $command] status lines
-    set problems {}
-    foreach line $lines {
-        if {[regexp {^FAIL\s+(.*)$} $line -> problem]} {
-            lappend problems $problem
-        }
-    }
-    foreach cell $matched {
-        if {![file isfile $folder/extracted/$cell.spice]} {
-            lappend problems "$cell: no extracted netlist was written"
-        }
-    }
-    if {$status && ![llength $problems]} {
-        lappend problems "signoff extract exited non-zero: [lindex $lines end]"
-    }
-    return [join [lsort -unique $problems] "; "]
-}
-
-# Runs of one signoff sim call, by bench and condition key. A run carries its
-# figures or the fault that signoff sim printed for it.
-proc simulate {benches folder out extra} {
-    global config jobs
-    file delete -force $out
-    set command [list signoff sim -j $jobs -D build=$folder --samples 0 --out $out {*}$extra $config {*}$benches]
-    lassign [runCommand $command] status lines
-
-    set runs {}
-    foreach line $lines {
-        if {![regexp {^(\w+) (\w+) temp=(\S+)(?: vdd=(\S+))?: (.*)$} $line -> bench corner temp supply rest]
-                || $bench ni $benches} continue
-        set figures {}
-        foreach pair [split $rest ,] {
-            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> figure value] || ![string is double -strict $value]} {
-                set figures {}
-                break
-            }
-            dict set figures $figure $value
-        }
-        dict set runs $bench [conditionKey $corner $temp $supply] [dict create figures $figures text $rest]
-    }
-    set last [expr {[llength $lines] ? [lindex $lines end] : "no output"}]
-    return [dict create status $status runs $runs last $last lines $lines]
-}
-
-# The figure of one run, or the reason that there is none
-proc runFigure {call bench key figure} {
-    set runs [dict get $call runs]
-    if {![dict exists $runs $bench $key]} {
-        return [list "" "signoff sim printed no result for this run (exit [dict get $call status]: [dict get $call last])"]
-    }
-    set run [dict get $runs $bench $key]
-    if {![dict exists $run figures $figure]} {
-        return [list "" [dict get $run text]]
-    }
-    return [list [dict get $run figures $figure] ""]
-}
 
 # The DRV search prints a bound in place of the figure when the second state
 # is missing at its top supply or still held at its lowest.
@@ -543,13 +167,14 @@ proc studyCandidate {name corners rows} {
     set result [dict create name $name size "" lvs "" halt ""]
 
     puts "\n=== $name ==="
-    lassign [buildLayout $name $folder] size problem
+    set sizes [candidateSizes $name]
+    lassign [buildLayout $sizes $folder] size problem
     dict set result size $size
     if {$problem ne ""} {
         dict set result halt "the layout build failed: $problem"
     }
     if {[dict get $result halt] eq ""} {
-        set problem [writeNetlists $name $folder]
+        set problem [writeNetlists $sizes $folder "candidate $name"]
         if {$problem ne ""} {
             dict set result halt "the netlist rewrite failed: $problem"
         }
@@ -629,54 +254,6 @@ proc checkReference {} {
 
 # ------------------------------------------------------------------------------
 # Inputs
-# ------------------------------------------------------------------------------
-
-# Decks and post scripts of the benches that the study runs, as the
-# configuration names them
-proc benchFiles {benches} {
-    global config
-    set files {}
-    set table ""
-    set name ""
-    foreach line [split [readText $config] \n] {
-        set line [string trim $line]
-        if {[regexp {^\[\[?\s*([^]\s]+)\s*\]\]?} $line -> table]} continue
-        if {$table ne "bench"} continue
-        if {[regexp {^name\s*=\s*"([^"]*)"} $line -> name]} continue
-        if {$name in $benches && [regexp {^(deck|post)\s*=\s*"([^"]*)"} $line -> key value]} {
-            foreach word $value {
-                if {[file isfile $word]} {
-                    lappend files $word
-                }
-            }
-        }
-    }
-    return [lsort -unique $files]
-}
-
-proc inputFiles {} {
-    global config limits generator cells rowBenches
-    set files [list $config $limits $generator [file join [file dirname $generator] wakel_draw.tcl]]
-    lappend files {*}[benchFiles [concat $rowBenches leakage]]
-    foreach cell $cells {
-        lappend files build/netlist/$cell.spice
-    }
-    return $files
-}
-
-# Blob of each input, so that a file that another job changes while the
-# study runs is caught
-proc inputBlobs {files} {
-    set blobs {}
-    foreach path $files {
-        if {![file isfile $path]} {
-            fail "$path is missing"
-        }
-        dict set blobs $path [exec git hash-object $path]
-    }
-    return $blobs
-}
-
 proc inputState {path blob} {
     if {[string match build/* $path]} {
         return "build output"
@@ -687,26 +264,9 @@ proc inputState {path blob} {
     return [expr {$committed eq $blob ? "as committed" : "uncommitted change"}]
 }
 
-proc listText {items} {
-    if {[llength $items] < 2} {
-        return [join $items]
-    }
-    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
-}
-
 # ------------------------------------------------------------------------------
 # Document
 # ------------------------------------------------------------------------------
-
-proc commitOf {} {
-    if {[catch {exec git rev-parse --short HEAD} commit] || [catch {exec git status --porcelain} changes]} {
-        fail "git cannot name the commit: $commit"
-    }
-    if {$changes ne ""} {
-        append commit " (with uncommitted changes)"
-    }
-    return $commit
-}
 
 proc picoamperes {value} {
     if {$value eq ""} {
@@ -752,7 +312,7 @@ proc whereText {judged} {
 proc writeDocument {invocation commit date corners rows results referenceProblem blobs states changed} {
     global document study config leakageCorner leakageTemps leakageSupply leakageFigures reference
     set rule [string repeat = 78]
-    set text "<!--\n$rule\ncell_study.md\nGenerated by benches/cell_study.tcl from: $invocation\n$rule\n-->\n\n"
+    set text "<!--\n$rule\n[file tail $document]\nGenerated by benches/cell_study.tcl from: $invocation\n$rule\n-->\n\n"
     append text "# Wakel Bitcell Sizing Study\n\n"
 
     # Candidates
@@ -952,8 +512,8 @@ proc writeDocument {invocation commit date corners rows results referenceProblem
 # ------------------------------------------------------------------------------
 
 proc main {arguments} {
-    global env limits reference cells
-    set chosen [parseArguments $arguments]
+    global env limits reference cells candidates rowBenches document script
+    set chosen [parseArguments $arguments $candidates candidate]
     if {![info exists env(PDK_ROOT)]} {
         fail "PDK_ROOT is not set"
     }
@@ -963,11 +523,11 @@ proc main {arguments} {
         }
     }
     lassign [readLimits $limits] corners rows
-    set invocation [join [concat tclsh benches/cell_study.tcl $arguments]]
-    set commit [commitOf]
+    set invocation [join [concat tclsh $script $arguments]]
+    set commit [commitOf " (with uncommitted changes)"]
     set date [clock format [clock seconds] -format %Y-%m-%d]
     set start [clock milliseconds]
-    set files [inputFiles]
+    set files [inputFiles [concat $rowBenches leakage]]
     set blobs [inputBlobs $files]
     set states {}
     dict for {path blob} $blobs {
@@ -990,16 +550,11 @@ proc main {arguments} {
         }
     }
 
-    set changed {}
-    dict for {path blob} [inputBlobs $files] {
-        if {$blob ne [dict get $blobs $path]} {
-            lappend changed $path
-        }
-    }
+    set changed [changedInputs $blobs]
 
     set failed [writeDocument $invocation $commit $date $corners $rows $results $referenceProblem $blobs $states $changed]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    puts [format "\nwrote docs/cell_study.md after %.0f s, with %d failed runs" $seconds $failed]
+    puts [format "\nwrote %s after %.0f s, with %d failed runs" $document $seconds $failed]
     if {[llength $changed]} {
         puts stderr "error: [listText $changed] changed while the study ran"
     }
