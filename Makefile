@@ -15,7 +15,7 @@ CONFIGS  := signoff/wakel_bitcell.toml
 LAYOUTS  := $(CELLS:%=build/layout/%.gds) $(TILES:%=build/layout/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(TILES:%=build/netlist/%.spice)
 
-.PHONY: all layout netlist views test unit signoff checks taps crosscheck pending mc study trends clean
+.PHONY: all layout netlist views test unit signoff checks taps crosscheck pending mc study trends crossings pictures clean
 .DELETE_ON_ERROR:
 
 all: layout netlist views
@@ -132,6 +132,22 @@ study: netlist
 # The drawn variant is held to the cell that make builds under build/
 trends: layout netlist
 	tclsh benches/trends.tcl -j 4
+
+# ------------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ------------------------------------------------------------------------------
+
+crossings: all
+	tclsh benches/crossings.tcl -j 2
+
+# ------------------------------------------------------------------------------
+# Layout pictures of the datasheet
+# ------------------------------------------------------------------------------
+
+pictures: docs/wakel_bitcell.png docs/wakel_array4x4.png
+
+docs/%.png: build/layout/%.gds layout/wakel_picture.py
+	$(PYTHON) layout/wakel_picture.py $< $@
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -12,8 +12,9 @@ On a fresh machine with the tools below, two commands build and test the library
     make test
 
 `make` builds every layout, netlist and view under build/.
-`make test` runs the unit tests of the project's own scripts, then `signoff run` on each configuration under signoff/, then the project's own checks and the second-method comparisons, and prints the open items of signoff/pending.
-`make mc` (the 500-sample Monte Carlo) and `make study` (the bitcell sizing study) run outside CI and write docs/mc.md and docs/cell_study.md.
+`make test` runs the unit tests of the project's own scripts, then `signoff run` on each configuration under signoff/, then the project's own checks (tap distance, tap-strip ports, margin agreement) and the second-method comparisons, and prints the open items of signoff/pending.
+`make mc` (the 500-sample Monte Carlo), `make study` (the bitcell sizing study), `make trends` (the trends against the reference paper) and `make crossings` (the crossing corners) run outside CI and write docs/mc.md, docs/cell_study.md, docs/trends.md and docs/crossings.md.
+`make pictures` draws the layout pictures of the datasheet into docs/.
 .ci/run installs the Debian packages that are missing and calls `make test` with an empty HOME.
 
 ## Tools
@@ -29,6 +30,7 @@ The project needs the following tools on PATH, with the sky130A PDK under $PDK_R
 | ngspice | testbenches |
 | klayout | the kit's DRC deck, through signoff |
 | tclsh | reduction scripts and unit tests (tcllib) |
+| Python with klayout and numpy | the tap-distance check and the layout pictures, run as $PYTHON_EXE |
 
 Only a run of `signoff` whose last line is SIGNOFF PASS is signed off.
 A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending, the project's one list of open items.
