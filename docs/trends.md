@@ -38,7 +38,7 @@ The variants and their bitcell sizes, read from each variant's LEF view, are giv
 
 ## 2. Runs
 
-The runs were made at commit 283bc0b-dirty on 2026-12-25 and took 94 s.
+The runs were made at commit 791f6d5 on 2026-12-25 and took 96 s.
 Each variant is built by the bitcell generator under build/trends/NAME, must pass LVS against its own resized netlists in signoff extract, and is simulated as extracted by signoff sim with no mismatch sample.
 The hold, read and write benches run at tt, 27 C and 1.80 V.
 The paper's figures are those of "Implementation of SRAM Association to Enhance Leakage Current", section 4.3 (CMOS SRAM Cell Design Strategies), for a 90 nm process, and they are compared as trends, never as limits.
