@@ -21,6 +21,11 @@ The cell has CR = 1.52 and PR = 0.65.
 
 The pull-ups are standard-threshold devices with a long channel, chosen by the data-retention rows first and by leakage second (section 1.7).
 
+The layout of wakel_bitcell is shown in the following figure, drawn by `make pictures` from the built GDS.
+The bit lines run in met2 at the cell's sides, the word line crosses in met1, and the pull-ups sit in the n-well of the upper half.
+
+![wakel_bitcell layout](wakel_bitcell.png)
+
 ### 1.2 Site and Cell Sizes
 
 Every cell of the library is a row cell on wakel_site, which is 0.04 um wide and 2.45 um high.
@@ -29,7 +34,8 @@ The site width is a placement grid and not the bitcell pitch, because the tap st
 The bitcell is 61 sites wide, so its pitch along the word line, and the column pitch of the periphery, is 2.44 um.
 
 The cell sizes are given in the following table, as Magic writes them into the LEF views.
-The area is the bounding box of all drawn layers, which is exactly the site width times the site height for every cell (design review DR-12).
+The area is the bounding box of all drawn layers, which is exactly the site width times the site height for every row cell (design review DR-12).
+wakel_array4x4 is a block of four rows and four columns between two tap strips (section 1.11).
 
 | Cell | Width (um) | Height (um) | Area (um^2) |
 |---|---|---|---|
@@ -37,6 +43,7 @@ The area is the bounding box of all drawn layers, which is exactly the site widt
 | wakel_pair | 1.96 | 2.45 | 4.802 |
 | wakel_access | 0.96 | 2.45 | 2.352 |
 | wakel_tapstrip | 0.84 | 2.45 | 2.058 |
+| wakel_array4x4 | 11.44 | 9.80 | 112.11 |
 
 ### 1.3 Ports
 
@@ -108,7 +115,7 @@ The leakage bench holds Q low with the word line low and both bit lines at the s
 
 ### 1.6 Sign-off Figures
 
-All figures of this section come from run S1-2 of section 2, on the extracted cell.
+All figures of this section come from run S1-2 of section 2, on the extracted cell, and run S1-3 repeats every worst figure of the first table.
 The rows of the specification are given in the following table, each with its worst condition.
 
 | Row | Limit | Worst | Condition | Status |
@@ -136,6 +143,9 @@ At tt, 27 C and 1.8 V the cell has a hold SNM of 702.7 mV, a read SNM of 350.6 m
 The read SNM is least at 125 C and 1.62 V on every corner, while the SVNM of sf, tt and ff is least at -40 C and 1.62 V.
 At sf, -40 C and 1.62 V the N-curve crosses zero five times, and its SVNM is measured between the first two crossings.
 The DRV is greatest at 125 C on every corner but sf, where the slow pull-ups set it at -40 C.
+
+At the crossing corners of run S1-3K (ss at -40 C with the kit's resistors and capacitors low, ff at 125 C and 1.62 V with them high) every row is met, with a least hold SNM of 608.4 mV, read SNM of 270.9 mV and write trip of 546.1 mV and a greatest DRV of 160.5 mV (Wakel Crossing Corners, section 2).
+Each figure equals that of the locked corner at the same temperature and supply, because the extracted cell holds no kit resistor or capacitor and its wiring capacitance is fixed by the extraction.
 
 The project's own margin check (checks/margins.tcl) compares each write trip with its word-line margin and each read SNM with its SVNM at the 45 conditions.
 Both must be positive together, and every pair of conditions whose first figures differ by more than 20 mV must be ordered the same way by the second.
@@ -190,16 +200,74 @@ Each kind of figure that the sign-off does not re-simulate is compared once with
 
 ### 1.10 Faults
 
-Two faults are planted in copies of the project by the sign-off, and the results of run S1-2 are given in the following table.
+Four faults are planted in copies of the project by the sign-off, and the results of run S1-3 are given in the following table.
 
 | Fault | Change | Expected to fail | Result |
 |---|---|---|---|
-| cut_poly_diffusion | poly-to-diffusion spacing of the generator set to 0.050 um, under the 0.075 um rule | drc | caught, four poly.4 errors in wakel_bitcell |
+| cut_poly_diffusion | poly-to-diffusion spacing of the generator set to 0.050 um, under the 0.075 um rule | drc | caught, 64 poly.4 errors in wakel_array4x4 |
 | widen_access | access width set to the pull-down width, 0.64 um, in generator and schematic | read_snm | not caught, worst read SNM 151.1 mV at sf, 125 C, 1.98 V |
+| remove_tap | the tap strip at the right end of wakel_array4x4 left out | the tap-distance check | caught, substrate diffusion 9.940 um and n-well diffusion 9.511 um from a tap |
+| tie_substrate_to_vgnd | the substrate tie of every tap strip joined to its VGND rail in met1 (design review DR-2) | lvs of wakel_array4x4 | caught, VGND and VNB shorted |
 
 With the access device as wide as the pull-down (CR = 1.0), the worst read SNM falls from 237.5 mV to 151.1 mV but stays 1.1 mV above the row.
-The fault therefore stays open as wakel_bitcell:faults:widen_access (design review DR-14).
-The cell is not resized to make the fault visible.
+The trend study places the cell ratio at which the read row fails near 0.97 (section 1.12), so no access device as wide as the pull-down can fail it.
+The fault therefore stays open as wakel_bitcell:faults:widen_access (design review DR-14), and the cell is not resized to make the fault visible.
+
+### 1.11 Tile and Tap Rule
+
+wakel_array4x4 places four rows of four bitcells between two tap strips.
+Odd rows are flipped, so that neighbouring rows share their VPWR or VGND rail, and odd columns are mirrored, so that neighbouring columns face each other with the same bit line.
+Every bitcell orientation of a row-based array therefore occurs in the tile, as the following figure shows.
+The word lines are carried over the tap strips in met1, so that a row decoder can meet them at the tile edge.
+
+![wakel_array4x4 layout](wakel_array4x4.png)
+
+The ports of wakel_array4x4 are given in the following table.
+The rails of each row edge are separate pieces, which the level above joins, and VGND and VNB are distinct ports, so a tap strip that tied the substrate to VGND fails LVS (design review DR-2).
+
+| Port | Layer | Description |
+|---|---|---|
+| BL0 to BL3, BLB0 to BLB3 | met2 | bit lines of the four columns, full tile height |
+| WL0 to WL3 | met1 | word lines of the four rows, full tile width |
+| VPWR | met1 | pull-up rails, two pieces |
+| VGND | met1 | pull-down rails, three pieces |
+| VPB | met2 | n-well ties, one strap in each tap strip |
+| VNB | met2 | substrate ties, one strap in each tap strip |
+
+Tap strips are placed before every group of four columns and after the last column, so the strip pitch is 4 x 2.44 + 0.84 = 10.60 um and the strips take 8.6 % of an array's width.
+The library's tap rule is derived from that pitch: no point of a bitcell's diffusion may lie farther than half the pitch, 5.30 um, from a tap of its own well.
+For the pull-ups the tap must be an n-tap in the same n-well, and for the pull-down and access devices a p-tap in the substrate.
+The project's own check (checks/tap_distance.py) holds every built layout that contains bitcells to this rule by the Euclidean distance, to within 1 nm, because a missing strip leaves the wells joined through their neighbours where neither extraction nor LVS can see it.
+The kit's latch-up distance of 15 um (LU.2 and LU.3) is judged by Magic in the sign-off and is not checked again.
+A lone row cell holds no tap and is tapped by the block that places it.
+
+The greatest distances in wakel_array4x4 are given in the following table (run S1-3C).
+
+| Well | Greatest distance (um) | Worst point (um) | Rule (um) |
+|---|---|---|---|
+| n-well | 4.631 | (5.155, 1.470) | 5.30 |
+| substrate | 5.060 | (5.585, 0.875) | 5.30 |
+
+The worst substrate point is the bit-line diffusion at the middle column boundary, 0.135 um from it, against the p-tap of 0.21 um width in the middle of the strip, so 5.30 - 0.135 - 0.105 = 5.06 um.
+
+### 1.12 Trends
+
+The trends of the reference paper (Implementation of SRAM Association to Enhance Leakage Current, section 4.3) are reproduced on extracted variants of the cell at tt, 27 C and 1.8 V by `make trends`, and recorded in the Wakel Bitcell Sizing Trends (run S1-3T).
+Each variant changes one device of the drawn cell, the pull-down for CR and the pull-up width for PR.
+The directions are given in the following table, with CR = (W/L of the pull-down) / (W/L of the access device) and PR = (W/L of the pull-up) / (W/L of the access device).
+
+| Figure | Ratio | Paper, 90 nm | Project |
+|---|---|---|---|
+| hold SNM | CR 0.8 to 1.6 | rises | neither, 720.0 to 700.8 mV, falling above CR 1.0 |
+| read SNM | CR 0.8 to 1.4 | rises | rises, 262.7 to 334.8 mV |
+| read SNM | PR 1.7 to 2.9 | rises | rises, 377.7 to 391.8 mV |
+| write trip | CR 1.0 to 2.2 | falls | falls, 767.0 to 696.4 mV |
+| write trip | PR 2.0 to 2.9 | rises | falls, 547.3 to 442.1 mV |
+
+The paper's write trend against PR fits only the inverse of the project's PR definition, the access device over the pull-up, while its read trend fits the project's definition.
+The project's margins are 2.5 to 9 times the paper's, so only the directions compare.
+At CR = 1.0 the read SNM at tt, 27 C and 1.8 V is 283.4 mV with a narrower pull-down and 262.3 mV with the access device widened to the pull-down's width, the widen_access cell.
+At sf and 125 C the read SNM falls under the row's 150 mV between CR 0.79 and CR 1.00, near CR 0.97, while the widen_access cell keeps 151.1 mV at 1.98 V.
 
 ## 2. Runs
 
@@ -215,6 +283,9 @@ Runs S1-1 and S1-1X were made on the hvt cell of stage 1, part 1, and the others
 | S1-2S | `make study` | d0fb50c | six candidates, every run gave its figures |
 | S1-2C | `taskset -c 0,1 bash .ci/run` on a clean clone | f0c86a1 | passed: 161 unit cases, SIGNOFF OPEN, the listed margin miss |
 | S1-2M | `make mc` | 964b52e with documents uncommitted | no sample of the 15,030 runs failed; every sample meets every row |
+| S1-3 | `taskset -c 0,1 signoff run signoff/wakel_bitcell.toml` | 7d79244 | SIGNOFF OPEN, open only through pending rows; wakel_array4x4 passes drc, lvs, pex and lef; three of four faults caught |
+| S1-3T | `make trends` | 791f6d5 | fifteen variants, every one LVS-matched, every run gave its figures |
+| S1-3K | `make crossings` | 216d3e2 | every row met at both crossing corners |
 
 ## 3. Budget
 
