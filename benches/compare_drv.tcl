@@ -6,6 +6,8 @@
 # Run from the repository root. Extra arguments go to signoff sim, for
 # example --schematic before the layout exists.
 
+source [file join [file dirname [info script]] common.tcl]
+
 set config       signoff/wakel_bitcell.toml
 set temperatures {-40 27 125}
 set gminLimit    5.0
@@ -25,21 +27,6 @@ set heldFraction 0.5
 set firstInterval 1e-6
 set tries         12
 set intervalScale 4
-
-proc fail {message} {
-    puts "error: $message"
-    exit 1
-}
-
-proc readText {path} {
-    if {![file exists $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # ------------------------------------------------------------------------------
 # Decks

@@ -6,6 +6,8 @@
 # Run from the repository root. Extra arguments go to signoff sim, for
 # example --schematic before the layout exists.
 
+source [file join [file dirname [info script]] common.tcl]
+
 set config    signoff/wakel_bitcell.toml
 set dcLimit   2.0
 set rateLimit 1.0
@@ -17,18 +19,6 @@ set dcCondition    {tt 27 1.8}
 set rateConditions {{tt 27 1.8} {ss 125 1.62}}
 
 set failed 0
-
-proc fail {message} {
-    puts "error: $message"
-    exit 1
-}
-
-proc readText {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # ------------------------------------------------------------------------------
 # Decks

@@ -3,9 +3,12 @@
 # Row benches of each block at its crossing corners
 # ==============================================================================
 
+source [file join [file dirname [info script]] common.tcl]
+
 set usage "usage: tclsh benches/crossings.tcl ?-j J? ?blocks...?"
 
 set root     [file normalize [file join [file dirname [info script]] ..]]
+set script   benches/crossings.tcl
 set document docs/crossings.md
 set jobs     2
 
@@ -24,32 +27,6 @@ set blocks {
             ff_hot  {locked ff  temperatures {125}  supplies {1.62}}
         }
     }
-}
-
-set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
-
-proc readText {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc finite {value} {
-    global number
-    return [expr {[regexp $number $value] && abs($value) < 1e30}]
-}
-
-proc sameNumber {a b} {
-    return [expr {abs($a - $b) < 1e-6}]
 }
 
 # ------------------------------------------------------------------------------
@@ -111,7 +88,7 @@ proc findRow {config name} {
     set bounds 0
     foreach bound {min max} {
         if {[dict exists $row $bound]} {
-            if {![finite [dict get $row $bound]]} {
+            if {![finiteNumber [dict get $row $bound]]} {
                 error "row $name has $bound '[dict get $row $bound]', not a number"
             }
             incr bounds
@@ -162,7 +139,7 @@ proc readWorst {path heading} {
         if {[regexp {^-+$} [lindex $cells 0]]} continue
         set row [lindex $cells [lsearch $columns Row]]
         set text [lindex $cells [lsearch $columns Worst]]
-        if {![regexp {^(\S+)(\s.*)?$} $text -> value] || ![finite $value]} {
+        if {![regexp {^(\S+)(\s.*)?$} $text -> value] || ![finiteNumber $value]} {
             error "the worst figure of $row in '$heading' of $path is '$text', not a number"
         }
         dict set worst $row [dict create value $value condition [lindex $cells [lsearch $columns Condition]]]
@@ -219,7 +196,7 @@ proc reduce {lines row corners temperatures supplies} {
         if {![string match "$bench *" $line]} continue
 
         if {![regexp {^\S+ (\S+) temp=(\S+) vdd=(\S+): (.*)$} $line -> corner temperature supply rest]
-                || ![finite $temperature] || ![finite $supply]} {
+                || ![finiteNumber $temperature] || ![finiteNumber $supply]} {
             error "cannot parse the result line '$line'"
         }
         if {$corner ni $corners} {
@@ -259,7 +236,7 @@ proc reduce {lines row corners temperatures supplies} {
             error "$bench at [conditionText {*}$key] printed no $figure"
         }
         set value [dict get $pairs $figure]
-        if {![finite $value]} {
+        if {![finiteNumber $value]} {
             error "$figure of $bench at [conditionText {*}$key] is '$value', not a finite number"
         }
         dict set results $key $value
@@ -312,18 +289,9 @@ proc runBench {block crossing plan row} {
         --corner [join $corners ,] --samples 0 -j $jobs \
         --at temp=[join [dict get $plan temperatures] ,] \
         --at vdd=[join [dict get $plan supplies] ,] --out $out]
-    puts [join $command]
 
     set start [clock milliseconds]
-    if {[catch {open |[concat $command [list 2>@1]] r} pipe]} {
-        fail "signoff sim cannot be started: $pipe"
-    }
-    set lines {}
-    while {[gets $pipe line] >= 0} {
-        puts $line
-        lappend lines $line
-    }
-    set status [catch {close $pipe}]
+    lassign [runEchoed $command] status lines
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
     if {[catch {reduce $lines $row $corners [dict get $plan temperatures] [dict get $plan supplies]} figures]} {
@@ -374,7 +342,7 @@ proc census {out} {
                 }
                 c - r {
                     set kind [expr {[string tolower [string index $line 0]] eq "c" ? "capacitors" : "resistors"}]
-                    if {[llength $positional] == 4 && [finite [lindex $positional 3]]} {
+                    if {[llength $positional] == 4 && [finiteNumber [lindex $positional 3]]} {
                         dict incr counts $kind
                     } else {
                         dict incr counts kit
@@ -387,17 +355,6 @@ proc census {out} {
         }
     }
     return [dict merge $counts [dict create models [lsort $models] cells $cells]]
-}
-
-proc commitOf {} {
-    if {[catch {exec git rev-parse --short HEAD} commit]
-            || [catch {exec git --no-optional-locks status --porcelain} changes]} {
-        fail "git cannot name the commit: $commit"
-    }
-    if {$changes ne ""} {
-        append commit -dirty
-    }
-    return $commit
 }
 
 # ------------------------------------------------------------------------------
@@ -426,9 +383,8 @@ proc countText {count singular plural} {
 }
 
 proc writeDocument {invocation commit date results} {
-    global document blocks
-    set rule [string repeat = 78]
-    set text "<!--\n$rule\ncrossings.md\nGenerated by benches/crossings.tcl from: $invocation\n$rule\n-->\n\n"
+    global document blocks script
+    set text [documentBanner $document $script $invocation]
     append text "# Wakel Crossing Corners\n\n"
 
     # Runs
@@ -527,53 +483,16 @@ proc writeDocument {invocation commit date results} {
 
     # Missed rows
     incr section
-    append text "\n## $section. Missed Rows\n\n"
-    if {![llength $misses]} {
-        append text "Every figure meets its row.\n"
-    } else {
-        append text "The figures that miss their rows are given in the following table.\n\n"
-        append text "| Block | Row | Corner | Condition | Figure | Limit |\n|---|---|---|---|---|---|\n"
-        foreach miss $misses {
-            append text "| [join $miss { | }] |\n"
-        }
-    }
-
-    set handle [open $document w]
-    puts -nonewline $handle $text
-    close $handle
+    append text [rowSection $section "Missed Rows" $misses "Every figure meets its row." \
+        "The figures that miss their rows are given in the following table." \
+        {Block Row Corner Condition Figure Limit}]
+    writeText $document $text
     return [llength $misses]
 }
 
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
-
-proc parseArguments {arguments} {
-    global usage jobs blocks
-    set chosen {}
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments argument]
-        if {$argument eq "-j"} {
-            set arguments [lassign $arguments value]
-            if {![regexp {^[1-9][0-9]*$} $value]} {
-                fail "-j takes a whole number above 0, not '$value'\n$usage"
-            }
-            set jobs $value
-        } elseif {[string index $argument 0] eq "-"} {
-            fail "unknown option $argument\n$usage"
-        } elseif {![dict exists $blocks $argument]} {
-            fail "no block $argument, the crossings hold [join [dict keys $blocks] {, }]"
-        } elseif {$argument in $chosen} {
-            fail "block $argument is named twice"
-        } else {
-            lappend chosen $argument
-        }
-    }
-    if {![llength $chosen]} {
-        set chosen [dict keys $blocks]
-    }
-    return $chosen
-}
 
 # Corner entries of the configuration for a crossing and its locked corner
 proc crossingCorners {config crossing plan} {
@@ -590,7 +509,7 @@ proc crossingCorners {config crossing plan} {
     }
     foreach key {temperatures supplies} {
         foreach value [dict get $plan $key] {
-            if {![finite $value]} {
+            if {![finiteNumber $value]} {
                 error "crossing $crossing has $key '[dict get $plan $key]', not a list of numbers"
             }
         }
@@ -618,10 +537,10 @@ proc crossingCorners {config crossing plan} {
 }
 
 proc main {arguments} {
-    global blocks document jobs root
+    global blocks document jobs root script
     cd $root
-    set chosen [parseArguments $arguments]
-    set invocation [join [concat tclsh benches/crossings.tcl $arguments]]
+    set chosen [parseArguments $arguments {-j {jobs 1}} $blocks block]
+    set invocation [join [concat tclsh $script $arguments]]
     set commit [commitOf]
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 

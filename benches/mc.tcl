@@ -3,8 +3,11 @@
 # Mismatch Monte Carlo of the bitcell benches
 # ==============================================================================
 
+source [file join [file dirname [info script]] common.tcl]
+
 set usage "usage: tclsh benches/mc.tcl ?--samples N? ?-j J? ?benches...?"
 
+set script          benches/mc.tcl
 set config          signoff/wakel_bitcell.toml
 set document        docs/mc.md
 set samples         500
@@ -21,32 +24,18 @@ set plan {
     drv   {drv_mv  "Data-Retention Voltage" {-40 27 125} {}}
 }
 
-set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
-
-proc readText {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # ------------------------------------------------------------------------------
 # Statistics
 # ------------------------------------------------------------------------------
 
 # Mean, sample sigma (n - 1), least and greatest of a list of figures
 proc statistics {values} {
-    global number fewestSamples
+    global fewestSamples
     if {[llength $values] < $fewestSamples} {
         error "[llength $values] values are too few for a sample sigma"
     }
     foreach value $values {
-        if {![regexp $number $value] || abs($value) > 1e30} {
+        if {![finiteNumber $value]} {
             error "'$value' is not a finite number"
         }
     }
@@ -72,51 +61,8 @@ proc statistics {values} {
 }
 
 # ------------------------------------------------------------------------------
-# Arguments and configuration
+# Configuration
 # ------------------------------------------------------------------------------
-
-proc parseArguments {arguments} {
-    global usage samples jobs fewestSamples plan
-    set chosen {}
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments argument]
-        switch -- $argument {
-            --samples - -j {
-                if {![llength $arguments]} {
-                    fail "$argument needs a value\n$usage"
-                }
-                set arguments [lassign $arguments value]
-                if {![regexp {^[0-9]+$} $value]} {
-                    fail "$argument takes a whole number, not '$value'"
-                }
-                if {$argument eq "--samples"} {
-                    set samples [scan $value %d]
-                } else {
-                    set jobs [scan $value %d]
-                }
-            }
-            default {
-                if {[string index $argument 0] eq "-"} {
-                    fail "unknown option $argument\n$usage"
-                }
-                if {$argument ni [dict keys $plan]} {
-                    fail "no bench $argument in the Monte Carlo plan, which holds [join [dict keys $plan] {, }]"
-                }
-                if {$argument in $chosen} {
-                    fail "bench $argument is named twice"
-                }
-                lappend chosen $argument
-            }
-        }
-    }
-    if {$samples < $fewestSamples} {
-        fail "--samples must be at least $fewestSamples for a sample sigma"
-    }
-    if {$jobs < 1} {
-        fail "-j must be at least 1"
-    }
-    return $chosen
-}
 
 # Bench names of a sign-off configuration and of the files it includes
 proc configBenches {path} {
@@ -140,16 +86,6 @@ proc configBenches {path} {
     return $names
 }
 
-proc commitOf {} {
-    if {[catch {exec git rev-parse --short HEAD} commit] || [catch {exec git status --porcelain} changes]} {
-        fail "git cannot name the commit: $commit"
-    }
-    if {$changes ne ""} {
-        append commit -dirty
-    }
-    return $commit
-}
-
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -168,17 +104,9 @@ proc runBench {bench temperatures supplies} {
     if {[llength $supplies]} {
         lappend command --at vdd=[join $supplies ,]
     }
-    puts [join $command]
 
-    # Run, echoing the output
     set start [clock milliseconds]
-    set pipe [open |[concat $command [list 2>@1]] r]
-    set lines {}
-    while {[gets $pipe line] >= 0} {
-        puts $line
-        lappend lines $line
-    }
-    set status [catch {close $pipe}]
+    lassign [runEchoed $command] status lines
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     if {$status} {
         puts "signoff sim exited non-zero, which an unmet row or a failed run also causes"
@@ -193,7 +121,6 @@ proc runBench {bench temperatures supplies} {
 # A figure is read from the deck's run.log and the post's post.log, and must
 # be printed exactly once between them.
 proc sampleFigure {folder figure} {
-    global number
     set found {}
     foreach log {run.log post.log} {
         set path [file join $folder $log]
@@ -211,14 +138,10 @@ proc sampleFigure {folder figure} {
         return [list "" "$figure is printed [llength $found] times"]
     }
     set value [lindex $found 0]
-    if {![regexp $number $value] || abs($value) > 1e30} {
+    if {![finiteNumber $value]} {
         return [list "" "$figure is '$value', not a finite number"]
     }
     return [list $value ""]
-}
-
-proc sameNumber {a b} {
-    return [expr {abs($a - $b) < 1e-6}]
 }
 
 # The planned supply, or the corner's own as the decks set it
@@ -418,10 +341,9 @@ proc supplyText {condition} {
 }
 
 proc writeDocument {invocation commit date results} {
-    global document samples plan
+    global document samples plan script
     # Banner and runs
-    set rule [string repeat = 78]
-    set text "<!--\n$rule\nmc.md\nGenerated by benches/mc.tcl from: $invocation\n$rule\n-->\n\n"
+    set text [documentBanner $document $script $invocation]
     append text "# Wakel Bitcell Monte Carlo\n\n"
 
     append text "## 1. Runs\n\n"
@@ -469,20 +391,10 @@ proc writeDocument {invocation commit date results} {
 
     # Failed samples
     incr section
-    append text "\n## $section. Failed Samples\n\n"
-    if {[llength $failures] == 0} {
-        append text "No sample failed.\n"
-    } else {
-        append text "The samples that printed no figure are given in the following table.\n\n"
-        append text "| Bench | Temperature (C) | Supply (V) | Sample | Reason |\n|---|---|---|---|---|\n"
-        foreach failure $failures {
-            append text "| [join $failure { | }] |\n"
-        }
-    }
-
-    set handle [open $document w]
-    puts -nonewline $handle $text
-    close $handle
+    append text [rowSection $section "Failed Samples" $failures "No sample failed." \
+        "The samples that printed no figure are given in the following table." \
+        {Bench {Temperature (C)} {Supply (V)} Sample Reason}]
+    writeText $document $text
     return [llength $failures]
 }
 
@@ -491,13 +403,13 @@ proc writeDocument {invocation commit date results} {
 # ------------------------------------------------------------------------------
 
 proc main {arguments} {
-    global config plan samples jobs document
+    global config plan samples jobs document fewestSamples script
 
     # Benches to run
-    set chosen [parseArguments $arguments]
+    set options [list --samples [list samples $fewestSamples] -j {jobs 1}]
+    set chosen [parseArguments $arguments $options $plan bench]
     set present [configBenches $config]
-    if {[llength $chosen] == 0} {
-        set chosen [dict keys $plan]
+    if {$chosen eq [dict keys $plan]} {
         set missing {}
         foreach bench $chosen {
             if {$bench ni $present} {
@@ -515,7 +427,7 @@ proc main {arguments} {
     }
 
     # Provenance
-    set invocation [join [concat tclsh benches/mc.tcl $arguments]]
+    set invocation [join [concat tclsh $script $arguments]]
     set commit [commitOf]
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 

@@ -6,14 +6,11 @@
 # Run from the repository root. Extra arguments go to signoff sim, for
 # example --schematic.
 
+source [file join [file dirname [info script]] common.tcl]
+
 set config  signoff/wakel_bitcell.toml
 set folder  build/signoff/wakel_bitcell.sim.hold/spec/hold/tt_temp_27.0_vdd_1.8_sample_1
 set figures {snm_mv snmh_mv snml_mv}
-
-proc fail {message} {
-    puts "error: $message"
-    exit 1
-}
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -31,9 +28,7 @@ proc sample {} {
         puts $output
         fail "the sample left no post.log in $folder"
     }
-    set handle [open $folder/post.log]
-    set text [read $handle]
-    close $handle
+    set text [readText $folder/post.log]
     set values [dict create]
     foreach name $figures {
         if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {

@@ -3,11 +3,19 @@
 # Builds, matches and simulates resized bitcell layouts
 # ==============================================================================
 
+source [file join [file dirname [info script]] common.tcl]
+
 set config       signoff/wakel_bitcell.toml
 set limits       signoff/wakel_bitcell.limits.toml
 set generator    layout/wakel_cell.tcl
 set cells        {wakel_pair wakel_access wakel_bitcell wakel_tapstrip}
 set matched      {wakel_pair wakel_access wakel_bitcell}
+
+# Options of both studies, for parseArguments
+set studyOptions {
+    -j     {jobs      1}
+    --out  {document  {}}
+}
 
 set pullUpModels {
     standard  sky130_fd_pr__pfet_01v8
@@ -28,91 +36,6 @@ set holders {
     wakel_access    {XMAX}
     wakel_bitcell   {XMPU1 XMPU2 XMPD1 XMPD2 XMAX}
     wakel_tapstrip  {}
-}
-
-set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
-
-proc readText {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc writeText {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc sameNumber {a b} {
-    return [expr {abs($a - $b) < 1e-6}]
-}
-
-proc finiteNumber {value} {
-    global number
-    return [expr {[regexp $number $value] && abs($value) < 1e30}]
-}
-
-proc listText {items} {
-    if {[llength $items] < 2} {
-        return [join $items]
-    }
-    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
-}
-
-proc commitOf {dirtyMark} {
-    if {[catch {exec git rev-parse --short HEAD} commit] || [catch {exec git status --porcelain} changes]} {
-        fail "git cannot name the commit: $commit"
-    }
-    if {$changes ne ""} {
-        append commit $dirtyMark
-    }
-    return $commit
-}
-
-# ------------------------------------------------------------------------------
-# Arguments
-# ------------------------------------------------------------------------------
-
-# -j sets the global jobs and --out the global document. The names are those
-# of known, in the order given, or every one of known when none is named.
-proc parseArguments {arguments known noun} {
-    global usage jobs document
-    set chosen {}
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments argument]
-        if {$argument in {-j --out}} {
-            if {![llength $arguments]} {
-                fail "$argument needs a value\n$usage"
-            }
-            set arguments [lassign $arguments value]
-            if {$argument eq "--out"} {
-                set document $value
-            } elseif {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1} {
-                fail "-j takes a whole number of at least 1, not '$value'"
-            } else {
-                set jobs [scan $value %d]
-            }
-        } elseif {[string index $argument 0] eq "-"} {
-            fail "unknown option $argument\n$usage"
-        } elseif {![dict exists $known $argument]} {
-            fail "no $noun $argument, the study holds [join [dict keys $known] {, }]"
-        } elseif {$argument in $chosen} {
-            fail "$noun $argument is named twice"
-        } else {
-            lappend chosen $argument
-        }
-    }
-    if {![llength $chosen]} {
-        set chosen [dict keys $known]
-    }
-    return $chosen
 }
 
 # ------------------------------------------------------------------------------
@@ -348,18 +271,6 @@ proc writeNetlists {sizes folder label} {
 # Runs
 # ------------------------------------------------------------------------------
 
-proc runEchoed {command} {
-    puts [join $command]
-    set pipe [open |[concat $command [list 2>@1]] r]
-    set lines {}
-    while {[gets $pipe line] >= 0} {
-        puts $line
-        lappend lines $line
-    }
-    set status [catch {close $pipe}]
-    return [list $status $lines]
-}
-
 # LVS of the variant's primitives and bitcell against its own netlists.
 # signoff sim simulates an extraction even where it does not match the
 # schematic, so signoff extract, which runs the match, is the gate.
@@ -383,6 +294,36 @@ proc matchLayout {folder out} {
         lappend problems "signoff extract exited non-zero: [lindex $lines end]"
     }
     return [join [lsort -unique $problems] "; "]
+}
+
+# Layout build, netlist rewrite and LVS of one variant. The result holds the
+# name, the bitcell size, the LVS outcome and the reason that halted it, if
+# any. A halted variant must not be simulated.
+proc prepareVariant {name sizes folder out label} {
+    file delete -force $folder
+    file mkdir $folder
+    set result [dict create name $name size "" lvs "" halt ""]
+
+    puts "\n=== $name ==="
+    lassign [buildLayout $sizes $folder] size problem
+    dict set result size $size
+    if {$problem ne ""} {
+        dict set result halt "the layout build failed: $problem"
+        return $result
+    }
+
+    set problem [writeNetlists $sizes $folder $label]
+    if {$problem ne ""} {
+        dict set result halt "the netlist rewrite failed: $problem"
+        return $result
+    }
+
+    set problem [matchLayout $folder ${out}_lvs]
+    dict set result lvs [expr {$problem eq "" ? "match" : $problem}]
+    if {$problem ne ""} {
+        dict set result halt "LVS failed: $problem"
+    }
+    return $result
 }
 
 proc simulate {benches folder out extra} {
@@ -437,6 +378,20 @@ proc runFigure {call bench key figure} {
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
+
+# PDK_ROOT and the schematic netlists must be in place before any variant
+# is built
+proc checkSetup {} {
+    global env cells
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    foreach cell $cells {
+        if {![file isfile build/netlist/$cell.spice]} {
+            fail "build/netlist/$cell.spice is missing, so run make netlist first"
+        }
+    }
+}
 
 # Decks and post scripts of the benches, as the configuration names them
 proc benchFiles {benches} {

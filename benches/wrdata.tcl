@@ -3,10 +3,7 @@
 # Reading of ngspice wrdata curves for the reductions
 # ==============================================================================
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
+source [file join [file dirname [info script]] common.tcl]
 
 proc millivolts {value} {
     return [format %.3f [expr {$value * 1e3}]]

@@ -286,10 +286,12 @@ Runs S1-1 and S1-1X were made on the hvt cell of stage 1, part 1, and the others
 | S1-3 | `taskset -c 0,1 signoff run signoff/wakel_bitcell.toml` | 7d79244 | SIGNOFF OPEN, open only through pending rows; wakel_array4x4 passes drc, lvs, pex and lef; three of four faults caught |
 | S1-3T | `make trends` | 791f6d5 | fifteen variants, every one LVS-matched, every run gave its figures |
 | S1-3K | `make crossings` | 216d3e2 | every row met at both crossing corners |
+| S1-3C | `taskset -c 0,1 bash .ci/run` on a clean clone | 25901af | passed: 243 unit cases, SIGNOFF OPEN, tap check passed, the listed margin miss |
 
 ## 3. Budget
 
-The sign-off of the bitcell, with extraction, the 45 conditions of each row, 360 read and 120 DRV mismatch runs and both faults, took 578 s of wall time on 2 cores in run S1-2, against 183 s for stage 1, part 1 in run S1-1.
+The sign-off of stage 1, with extraction, the 45 conditions of each row, 360 read and 120 DRV mismatch runs, the 4x4 tile and four faults, took 405 s of wall time on 2 cores in run S1-3.
+Run S1-2 took 578 s for the same rows while it shared the machine with run S1-2M, and stage 1, part 1 took 183 s in run S1-1.
 The stage must stay under 15 minutes on 2 cores.
-Note that run S1-2 shared the machine with run S1-2M, which held the other six cores.
-The whole of .ci/run, with the unit tests, this sign-off, the own checks and the second methods, took 530 s on 2 cores on a clean clone at commit f0c86a1 with an empty HOME (run S1-2C), where the sign-off's rows took 405 s.
+The whole of .ci/run, with the unit tests, this sign-off, the own checks and the second methods, took 499 s on 2 cores on a clean clone at commit 25901af with an empty HOME (run S1-3C), where the sign-off's rows took 384 s.
+In run S1-3 the DRC, LVS, extraction and LEF checks of all five cells, the tile among them, took 12 s together, and the four faults 48 s.
