@@ -71,7 +71,6 @@ proc readConfig {path} {
 
 # A row to run, with its bench and its figure's name in the bench's output
 proc findRow {config name} {
-    global number
     set found {}
     foreach row [dict get $config spec] {
         if {[dict exists $row name] && [dict get $row name] eq $name} {

@@ -20,11 +20,8 @@ proc readCurve {path required span} {
     if {![file isfile $path]} {
         fail "[file tail $path] is missing from [file dirname $path]"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [readText $path]
 
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set names {}
     set rows {}
     set lineNumber 0
@@ -40,7 +37,7 @@ proc readCurve {path required span} {
             fail "$path line $lineNumber has [llength $fields] fields where the header names [llength $names]"
         }
         foreach field $fields {
-            if {![regexp $number $field] || abs($field) > 1e30} {
+            if {![finiteNumber $field]} {
                 fail "$path line $lineNumber holds '$field', which is not a finite number"
             }
         }

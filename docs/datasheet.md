@@ -33,7 +33,7 @@ The site height is the bitcell pitch along the bit line.
 The site width is a placement grid and not the bitcell pitch, because the tap strip and the primitives are narrower than the bitcell and must also fall on whole sites.
 The bitcell is 61 sites wide, so its pitch along the word line, and the column pitch of the periphery, is 2.44 um.
 
-The cell sizes are given in the following table, as Magic writes them into the LEF views.
+The cell sizes are given in the following table, as Magic writes them into the LEF views and the sign-off measures them in run S1-3.
 The area is the bounding box of all drawn layers, which is exactly the site width times the site height for every row cell (design review DR-12).
 wakel_array4x4 is a block of four rows and four columns between two tap strips (section 1.11).
 
