@@ -59,7 +59,8 @@ build/netlist/wakel_bitcell.spice: xschem/wakel_pair.sch xschem/wakel_pair.sym \
                                    xschem/wakel_access.sch xschem/wakel_access.sym
 build/netlist/wakel_array4x4.spice: xschem/wakel_bitcell.sch xschem/wakel_bitcell.sym \
                                     xschem/wakel_tapstrip.sch xschem/wakel_tapstrip.sym \
-                                    xschem/wakel_pair.sch xschem/wakel_access.sch
+                                    xschem/wakel_pair.sch xschem/wakel_pair.sym \
+                                    xschem/wakel_access.sch xschem/wakel_access.sym
 
 # ------------------------------------------------------------------------------
 # Views

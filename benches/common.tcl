@@ -47,6 +47,49 @@ proc listText {items} {
 }
 
 # ------------------------------------------------------------------------------
+# Sign-off configurations
+# ------------------------------------------------------------------------------
+
+# Corners, benches and rows of a sign-off configuration and the files it
+# includes, each a list of entries. The files are read line by line, which is
+# enough for their flat tables; inline tables and lists are kept as text, and
+# a line of any other form stops the reader.
+proc readConfig {path} {
+    set config [dict create corner {} bench {} spec {}]
+    set table ""
+    set entry {}
+    foreach line [concat [split [readText $path] \n] {{[end]}}] {
+        set line [string trim [regsub {\s#.*$|^#.*$} $line ""]]
+        if {$line eq ""} continue
+        if {[regexp {^\[\[?\s*([^]\s]+)\s*\]\]?$} $line -> next]} {
+            if {$table in {corner bench spec}} {
+                dict lappend config $table $entry
+            }
+            set table $next
+            set entry {}
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            error "$path holds '$line', which the reader cannot parse"
+        }
+        if {$table eq "" && $key eq "include"} {
+            foreach {- included} [regexp -all -inline {"([^"]*)"} $value] {
+                set inner [readConfig $included]
+                foreach name {corner bench spec} {
+                    dict set config $name [concat [dict get $config $name] [dict get $inner $name]]
+                }
+            }
+            continue
+        }
+        if {[regexp {^"(.*)"$} $value -> text]} {
+            set value $text
+        }
+        dict set entry $key $value
+    }
+    return $config
+}
+
+# ------------------------------------------------------------------------------
 # Arguments
 # ------------------------------------------------------------------------------
 

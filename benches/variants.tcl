@@ -42,33 +42,17 @@ set holders {
 # Specification rows
 # ------------------------------------------------------------------------------
 
-# The limits file is read line by line, which is enough for its flat tables.
-# A key that the study does not handle stops it, so that no row is judged
-# at conditions other than its own.
+# A key of a row that the study does not handle stops it, so that no row is
+# judged at conditions other than its own.
 proc readLimits {path} {
-    set corners {}
-    set rows {}
-    set table ""
-    set entry {}
-    foreach line [concat [split [readText $path] \n] {[end]}] {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {$line eq ""} continue
-        if {[regexp {^\[\[?\s*([^]\s]+)\s*\]\]?$} $line -> next]} {
-            if {$table eq "corner"} {
-                dict set corners [dict get $entry name] [dict get $entry vdd]
-            } elseif {$table eq "spec"} {
-                lappend rows $entry
-            }
-            set table $next
-            set entry {}
-            continue
-        }
-        if {$table ni {corner spec}} continue
-        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            fail "$path holds '$line', which the study cannot read"
-        }
-        dict set entry $key [string trim $value \"]
+    if {[catch {readConfig $path} config]} {
+        fail $config
     }
+    set corners {}
+    foreach corner [dict get $config corner] {
+        dict set corners [dict get $corner name] [dict get $corner vdd]
+    }
+    set rows [dict get $config spec]
 
     set judged {}
     foreach row $rows {

@@ -13,6 +13,29 @@ proc report {name reason} {
     }
 }
 
+# The script runs in the caller's scope and must return want
+proc expectReturn {name script want} {
+    if {[catch {uplevel 1 $script} got]} {
+        report $name "failed: $got"
+    } elseif {$got ne $want} {
+        report $name "gave '$got', expected '$want'"
+    } else {
+        report $name ""
+    }
+}
+
+# The script runs in the caller's scope and must fail with a message that
+# matches pattern
+proc expectRaise {name script pattern} {
+    if {![catch {uplevel 1 $script} got]} {
+        report $name "returned '$got'"
+    } elseif {![regexp $pattern $got]} {
+        report $name "message does not say '$pattern': $got"
+    } else {
+        report $name ""
+    }
+}
+
 proc flat {output} {
     return [join [split [string trim $output] \n] { | }]
 }

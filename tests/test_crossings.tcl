@@ -50,13 +50,7 @@ proc expectStatuses {name rowName expected} {
 }
 
 proc expectError {name rowName pattern} {
-    if {![catch {reduceCase $name $rowName} figures]} {
-        report $name "returned [llength $figures] figures"
-    } elseif {![regexp $pattern $figures]} {
-        report $name "message does not say '$pattern': $figures"
-    } else {
-        report $name ""
-    }
+    expectRaise $name {reduceCase $name $rowName} $pattern
 }
 
 # ------------------------------------------------------------------------------
@@ -76,5 +70,13 @@ expectStatuses past_max drv {{ff_hot 125 1.62 450.01}}
 expectError missing_figure hold_snm "hold at ss_cold, -40 C, 1.80 V printed no snm_mv"
 expectError garbled_line hold_snm "cannot parse 'snmh_mv=779.58 snml_mv'"
 expectError failed_run hold_snm "hold at ss_cold, -40 C, 1.98 V failed: ngspice: Error"
+
+# ------------------------------------------------------------------------------
+# Configuration reader
+# ------------------------------------------------------------------------------
+
+expectReturn config_rows {llength [dict get $config spec]} 8
+expectRaise garbled_config {readConfig $cases/garbled_config.toml} "which the reader cannot parse"
+expectRaise missing_config {readConfig $cases/absent.toml} "absent.toml is missing"
 
 exit [expr {$failed > 0}]

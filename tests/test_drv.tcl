@@ -146,13 +146,7 @@ proc holdCase {name case supply interval} {
 }
 
 proc expectChange {name reference lowered want} {
-    if {[catch {deckChange $reference $lowered} result]} {
-        report $name "failed: $result"
-    } elseif {$result ne $want} {
-        report $name "returned '$result', expected '$want'"
-    } else {
-        report $name ""
-    }
+    expectReturn $name {deckChange $reference $lowered} $want
 }
 
 proc expectDeckError {name case pattern} {

@@ -31,13 +31,7 @@ proc expectStatistics {name values expected} {
 }
 
 proc expectError {name values pattern} {
-    if {![catch {statistics $values} result]} {
-        report $name "returned $result"
-    } elseif {![regexp $pattern $result]} {
-        report $name "message does not say '$pattern': $result"
-    } else {
-        report $name ""
-    }
+    expectRaise $name {statistics $values} $pattern
 }
 
 # ------------------------------------------------------------------------------

@@ -24,23 +24,11 @@ set drawn {
 # ------------------------------------------------------------------------------
 
 proc expectTrend {name points want} {
-    if {[catch {trend $points} got]} {
-        report $name "failed: $got"
-    } elseif {$got ne $want} {
-        report $name "gave $got, expected $want"
-    } else {
-        report $name ""
-    }
+    expectReturn $name {trend $points} $want
 }
 
 proc expectTrendError {name points pattern} {
-    if {![catch {trend $points} got]} {
-        report $name "gave $got"
-    } elseif {![regexp $pattern $got]} {
-        report $name "message does not say '$pattern': $got"
-    } else {
-        report $name ""
-    }
+    expectRaise $name {trend $points} $pattern
 }
 
 proc expectSize {name sizes role dimension wanted want} {

@@ -9,12 +9,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. .. ..]]
 
-proc write {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tests common.tcl]
 
 proc banner {name} {
     set rule "* [string repeat = 78]"
@@ -59,7 +54,7 @@ proc standin {name v0 {ripple 0} {offset 0}} {
     append text [inverter QB Q QB] \n
     append text [inverter Q QB Q] \n
     append text ".ends wakel_bitcell\n"
-    write [file join $here $name.sp] $text
+    writeFile [file join $here $name.sp] $text
 }
 
 # Search and its limits
@@ -99,14 +94,14 @@ close $handle
 if {![regsub {/ v0\)\) \+ ripple} $text {/ v0) + ripple} text]} {
     error "no parenthesis to remove in $path"
 }
-write $path $text
+writeFile $path $text
 
 standin truncated 0.300
 set path [file join $here truncated.sp]
 set handle [open $path]
 set text [read $handle]
 close $handle
-write $path [string range $text 0 [expr {[string first "BQB" $text] + 40}]]
+writeFile $path [string range $text 0 [expr {[string first "BQB" $text] + 40}]]
 
 # ------------------------------------------------------------------------------
 # gmin deck cases
@@ -116,7 +111,7 @@ write $path [string range $text 0 [expr {[string first "BQB" $text] + 40}]]
 set handle [open [file join $root benches drv.sp]]
 set reference [read $handle]
 close $handle
-write [file join $here decks reference.sp] $reference
+writeFile [file join $here decks reference.sp] $reference
 
 proc variant {name edits} {
     global here reference
@@ -134,7 +129,7 @@ proc variant {name edits} {
             error "no line of benches/drv.sp matches '$pattern'"
         }
     }
-    write [file join $here decks $name.sp] [join $lines \n]
+    writeFile [file join $here decks $name.sp] [join $lines \n]
 }
 
 set title {^\* wakel_bitcell data-retention voltage$}
