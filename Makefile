@@ -10,10 +10,15 @@ PYTHON   := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 CELLS    := wakel_pair wakel_access wakel_bitcell wakel_tapstrip
 TILES    := wakel_array4x4
-CONFIGS  := signoff/wakel_bitcell.toml
+COLUMN   := wakel_precharge wakel_column_mux2 wakel_column_mux4 wakel_write_driver wakel_sense_amp
+STACKS   := wakel_periphery wakel_periphery4
+CONFIGS  := signoff/wakel_bitcell.toml signoff/wakel_column.toml
 
-LAYOUTS  := $(CELLS:%=build/layout/%.gds) $(TILES:%=build/layout/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(TILES:%=build/netlist/%.spice)
+BUILDER  := layout/wakel_build.tcl layout/wakel_draw.tcl
+
+BUILT    := $(CELLS) $(TILES) $(COLUMN) $(STACKS)
+LAYOUTS  := $(BUILT:%=build/layout/%.gds)
+NETLISTS := $(BUILT:%=build/netlist/%.spice)
 
 .PHONY: all layout netlist views test unit signoff checks taps crosscheck pending mc study trends crossings pictures clean
 .DELETE_ON_ERROR:
@@ -26,17 +31,36 @@ all: layout netlist views
 
 layout: $(LAYOUTS)
 
-$(CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/wakel_cell.tcl layout/wakel_draw.tcl
+$(CELLS:%=build/layout/%.gds): build/layout/%.gds: $(BUILDER) layout/wakel_cell.tcl
 	@mkdir -p build/layout build/lef
-	WAKEL_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/wakel_cell.tcl </dev/null >build/layout/$*.out 2>&1 \
+	WAKEL_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/wakel_build.tcl </dev/null >build/layout/$*.out 2>&1 \
 	  || { tail -n 20 build/layout/$*.out; exit 1; }
 	@test -s $@ && test -s build/lef/$*.lef
 
 # Tiles place the row cells' saved layouts, so they follow them
-$(TILES:%=build/layout/%.gds): build/layout/%.gds: layout/wakel_tile.tcl layout/wakel_draw.tcl \
+$(TILES:%=build/layout/%.gds): build/layout/%.gds: $(BUILDER) layout/wakel_cell.tcl layout/wakel_tile.tcl \
                                                    build/layout/wakel_bitcell.gds build/layout/wakel_tapstrip.gds
 	@mkdir -p build/layout build/lef
-	WAKEL_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/wakel_tile.tcl </dev/null >build/layout/$*.out 2>&1 \
+	WAKEL_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/wakel_build.tcl </dev/null >build/layout/$*.out 2>&1 \
+	  || { tail -n 20 build/layout/$*.out; exit 1; }
+	@test -s $@ && test -s build/lef/$*.lef
+
+# The periphery takes its pitch from the built bitcell, and the stacks place
+# the built periphery cells
+$(COLUMN:%=build/layout/%.gds): build/layout/%.gds: $(BUILDER) layout/wakel_cell.tcl layout/wakel_column.tcl \
+                                                    build/layout/wakel_bitcell.gds
+	@mkdir -p build/layout build/lef
+	WAKEL_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/wakel_build.tcl </dev/null >build/layout/$*.out 2>&1 \
+	  || { tail -n 20 build/layout/$*.out; exit 1; }
+	@test -s $@ && test -s build/lef/$*.lef
+
+build/layout/wakel_periphery.gds: build/layout/wakel_column_mux2.gds
+build/layout/wakel_periphery4.gds: build/layout/wakel_column_mux4.gds
+$(STACKS:%=build/layout/%.gds): build/layout/%.gds: $(BUILDER) layout/wakel_cell.tcl layout/wakel_column.tcl \
+                                                    build/layout/wakel_precharge.gds build/layout/wakel_write_driver.gds \
+                                                    build/layout/wakel_sense_amp.gds
+	@mkdir -p build/layout build/lef
+	WAKEL_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/wakel_build.tcl </dev/null >build/layout/$*.out 2>&1 \
 	  || { tail -n 20 build/layout/$*.out; exit 1; }
 	@test -s $@ && test -s build/lef/$*.lef
 
@@ -61,13 +85,21 @@ build/netlist/wakel_array4x4.spice: xschem/wakel_bitcell.sch xschem/wakel_bitcel
                                     xschem/wakel_tapstrip.sch xschem/wakel_tapstrip.sym \
                                     xschem/wakel_pair.sch xschem/wakel_pair.sym \
                                     xschem/wakel_access.sch xschem/wakel_access.sym
+build/netlist/wakel_periphery.spice: xschem/wakel_precharge.sch xschem/wakel_precharge.sym \
+                                     xschem/wakel_column_mux2.sch xschem/wakel_column_mux2.sym \
+                                     xschem/wakel_sense_amp.sch xschem/wakel_sense_amp.sym \
+                                     xschem/wakel_write_driver.sch xschem/wakel_write_driver.sym
+build/netlist/wakel_periphery4.spice: xschem/wakel_precharge.sch xschem/wakel_precharge.sym \
+                                      xschem/wakel_column_mux4.sch xschem/wakel_column_mux4.sym \
+                                      xschem/wakel_sense_amp.sch xschem/wakel_sense_amp.sym \
+                                      xschem/wakel_write_driver.sch xschem/wakel_write_driver.sym
 
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
 
 views: layout
-	@for cell in $(CELLS) $(TILES); do cmp -s build/lef/$$cell.lef views/lef/$$cell.lef \
+	@for cell in $(BUILT); do cmp -s build/lef/$$cell.lef views/lef/$$cell.lef \
 	  || echo "note: views/lef/$$cell.lef differs from the built one"; done
 
 # ------------------------------------------------------------------------------
@@ -110,6 +142,7 @@ crosscheck: all
 	tclsh benches/compare_seevinck.tcl
 	tclsh benches/compare_write.tcl
 	tclsh benches/compare_drv.tcl
+	tclsh benches/compare_offset.tcl
 	tclsh benches/repeat_sample.tcl
 
 # ------------------------------------------------------------------------------
@@ -145,7 +178,7 @@ crossings: all
 # Layout pictures of the datasheet
 # ------------------------------------------------------------------------------
 
-pictures: docs/wakel_bitcell.png docs/wakel_array4x4.png
+pictures: docs/wakel_bitcell.png docs/wakel_array4x4.png docs/wakel_periphery.png
 
 docs/%.png: build/layout/%.gds layout/wakel_picture.py
 	$(PYTHON) layout/wakel_picture.py $< $@

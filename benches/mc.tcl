@@ -9,6 +9,7 @@ set usage "usage: tclsh benches/mc.tcl ?--samples N? ?-j J? ?benches...?"
 
 set script          benches/mc.tcl
 set config          signoff/wakel_bitcell.toml
+set benchConfigs    {sense signoff/wakel_column.toml}
 set document        docs/mc.md
 set samples         500
 set jobs            2
@@ -18,10 +19,11 @@ set summaryRounding 0.006
 # Bench, figure, title, temperatures and supplies. An empty supply list keeps
 # the corner's own supply.
 set plan {
-    hold  {snm_mv  "Hold SNM"               {-40 27 125} {1.62 1.8 1.98}}
-    read  {snm_mv  "Read SNM"               {-40 27 125} {1.62 1.8 1.98}}
-    write {trip_mv "Write Margin"           {-40 27 125} {1.62 1.8 1.98}}
-    drv   {drv_mv  "Data-Retention Voltage" {-40 27 125} {}}
+    hold  {snm_mv    "Hold SNM"               {-40 27 125} {1.62 1.8 1.98}}
+    read  {snm_mv    "Read SNM"               {-40 27 125} {1.62 1.8 1.98}}
+    write {trip_mv   "Write Margin"           {-40 27 125} {1.62 1.8 1.98}}
+    drv   {drv_mv    "Data-Retention Voltage" {-40 27 125} {}}
+    sense {offset_mv "Sense-Amplifier Offset" {27}         {}}
 }
 
 # ------------------------------------------------------------------------------
@@ -64,6 +66,22 @@ proc statistics {values} {
 # Configuration
 # ------------------------------------------------------------------------------
 
+proc benchConfig {bench} {
+    global config benchConfigs
+    if {[dict exists $benchConfigs $bench]} {
+        return [dict get $benchConfigs $bench]
+    }
+    return $config
+}
+
+# A command bench leaves its header.spice where a deck leaves run.sp
+proc runDeck {folder} {
+    if {[file isfile $folder/run.sp]} {
+        return $folder/run.sp
+    }
+    return $folder/header.spice
+}
+
 # Bench names of a sign-off configuration and of the files it includes
 proc configBenches {path} {
     if {![file isfile $path]} {
@@ -95,11 +113,12 @@ proc configBenches {path} {
 # empty in the middle of a long run. The folder is deleted first, so that a
 # sim that fails before emptying it leaves no older samples to be read.
 proc runBench {bench temperatures supplies} {
-    global config samples jobs
-    set out build/signoff/wakel_bitcell.mc.$bench
+    global samples jobs
+    set benchConfig [benchConfig $bench]
+    set out build/signoff/[file rootname [file tail $benchConfig]].mc.$bench
     file delete -force $out
 
-    set command [list signoff sim $config $bench --corner tt --samples $samples -j $jobs --out $out]
+    set command [list signoff sim $benchConfig $bench --corner tt --samples $samples -j $jobs --out $out]
     lappend command --at temp=[join $temperatures ,]
     if {[llength $supplies]} {
         lappend command --at vdd=[join $supplies ,]
@@ -118,11 +137,11 @@ proc runBench {bench temperatures supplies} {
 # Sample figures
 # ------------------------------------------------------------------------------
 
-# A figure is read from the deck's run.log and the post's post.log, and must
-# be printed exactly once between them.
+# A figure is read from the deck's run.log, the post's post.log or a command
+# bench's command.log, and must be printed exactly once among them.
 proc sampleFigure {folder figure} {
     set found {}
-    foreach log {run.log post.log} {
+    foreach log {run.log post.log command.log} {
         set path [file join $folder $log]
         if {![file isfile $path]} continue
         foreach line [split [readText $path] \n] {
@@ -152,10 +171,11 @@ proc conditionSupply {condition} {
     return [dict get $condition supply]
 }
 
-# Conditions as dicts of temperature, supply and the folder of each sample.
-# Every folder under the bench must be a sample of a planned condition or
-# the nominal run of one. signoff sim leaves the supply out of the name when
-# no --at sets it.
+# Conditions as dicts of temperature, supply, the folder of each sample and
+# nominal, set where signoff sim made a nominal run (it makes none for a
+# command bench). Every folder under the bench must be a sample of a planned
+# condition or the nominal run of one. signoff sim leaves the supply out of
+# the name when no --at sets it.
 proc findSamples {bench out temperatures supplies} {
     global samples
     set conditions {}
@@ -172,12 +192,6 @@ proc findSamples {bench out temperatures supplies} {
                 || ($supply ne "" && ![string is double -strict $supply])} {
             fail "$spec/$name is not a run folder of signoff sim's naming"
         }
-        if {$sample eq ""} continue
-        set sample [scan $sample %d]
-        if {$sample < 1 || $sample > $samples} {
-            fail "$spec/$name is beyond the $samples samples that were asked for"
-        }
-
         set match -1
         for {set index 0} {$index < [llength $conditions] && $match < 0} {incr index} {
             set condition [lindex $conditions $index]
@@ -191,6 +205,15 @@ proc findSamples {bench out temperatures supplies} {
             fail "$spec/$name is at a condition that was not asked for"
         }
         set condition [lindex $conditions $match]
+        if {$sample eq ""} {
+            dict set condition nominal 1
+            lset conditions $match $condition
+            continue
+        }
+        set sample [scan $sample %d]
+        if {$sample < 1 || $sample > $samples} {
+            fail "$spec/$name is beyond the $samples samples that were asked for"
+        }
         if {[dict exists $condition folders $sample]} {
             fail "$spec/$name repeats sample $sample of [dict get $condition folders $sample]"
         }
@@ -203,25 +226,26 @@ proc findSamples {bench out temperatures supplies} {
 # Seed, temperature and supply of one run's deck
 proc checkDeck {folder sample conditionName} {
     upvar 1 $conditionName condition
-    set text [readText $folder/run.sp]
+    set deck [runDeck $folder]
+    set text [readText $deck]
     if {![regexp -line {^\.option seed=([0-9]+)\s*$} $text -> seed]
             || ![regexp -line {^\.temp (\S+)\s*$} $text -> temperature]
             || ![regexp -line {^\.param vdd=(\S+)\s*$} $text -> supply]
             || ![string is double -strict $temperature] || ![string is double -strict $supply]} {
-        fail "$folder/run.sp sets no seed, temperature or vdd that can be read"
+        fail "$deck sets no seed, temperature or vdd that can be read"
     }
     if {$seed != $sample} {
-        fail "$folder/run.sp sets seed $seed for sample $sample"
+        fail "$deck sets seed $seed for sample $sample"
     }
     if {![sameNumber $temperature [dict get $condition temperature]]} {
-        fail "$folder/run.sp runs at $temperature C, not at [dict get $condition temperature] C"
+        fail "$deck runs at $temperature C, not at [dict get $condition temperature] C"
     }
     set planned [dict get $condition supply]
     if {$planned ne "" && ![sameNumber $supply $planned]} {
-        fail "$folder/run.sp runs at $supply V, not at $planned V"
+        fail "$deck runs at $supply V, not at $planned V"
     }
     if {[dict exists $condition seen] && ![sameNumber $supply [dict get $condition seen]]} {
-        fail "$folder/run.sp runs at $supply V, where other samples of its condition run at [dict get $condition seen] V"
+        fail "$deck runs at $supply V, where other samples of its condition run at [dict get $condition seen] V"
     }
     dict set condition seen $supply
 }
@@ -239,8 +263,8 @@ proc readSamples {figure conditions} {
                 continue
             }
             set folder [dict get $condition folders $sample]
-            if {![file isfile $folder/run.sp]} {
-                lappend failures $sample "no run.sp in $folder"
+            if {![file isfile [runDeck $folder]]} {
+                lappend failures $sample "no run.sp or header.spice in $folder"
                 continue
             }
             checkDeck $folder $sample condition
@@ -325,6 +349,15 @@ proc crossCheck {bench figure lines conditions} {
 # Document
 # ------------------------------------------------------------------------------
 
+proc runCount {conditions} {
+    global samples
+    set runs 0
+    foreach condition $conditions {
+        incr runs [expr {$samples + [dict exists $condition nominal]}]
+    }
+    return $runs
+}
+
 proc cell {statistics name format} {
     if {$statistics eq ""} {
         return "-"
@@ -347,7 +380,7 @@ proc writeDocument {invocation commit date results} {
     append text "# Wakel Bitcell Monte Carlo\n\n"
 
     append text "## 1. Runs\n\n"
-    append text "Every figure of this page comes from $samples mismatch samples of the extracted wakel_bitcell at the tt process corner at each condition.\n"
+    append text "Every figure of this page comes from $samples mismatch samples of the extracted wakel_bitcell, or for the sense bench of the extracted wakel_sense_amp, at the tt process corner at each condition.\n"
     append text "Sample k is drawn with seed k, so seeds 1 to $samples are used at every condition and every bench.\n"
     append text "The runs were made at commit $commit on $date.\n"
     append text "The sigma is the sample standard deviation (n - 1).\n"
@@ -355,10 +388,10 @@ proc writeDocument {invocation commit date results} {
     append text "The benches were run with the commands of the following table.\n\n"
     append text "| Bench | Command | Runs | Wall time (s) |\n|---|---|---|---|\n"
     foreach result $results {
-        set runs [expr {[llength [dict get $result conditions]] * ($samples + 1)}]
+        set runs [runCount [dict get $result conditions]]
         append text [format "| %s | `%s` | %d | %.0f |\n" [dict get $result bench] [join [dict get $result command]] $runs [dict get $result seconds]]
     }
-    append text "\nThe runs include the nominal run of each condition, which this page does not use.\n"
+    append text "\nThe runs include the nominal run that signoff sim makes at each condition of a deck, which this page does not use.\n"
 
     # One table for each figure
     set section 1
@@ -403,27 +436,22 @@ proc writeDocument {invocation commit date results} {
 # ------------------------------------------------------------------------------
 
 proc main {arguments} {
-    global config plan samples jobs document fewestSamples script
+    global plan samples jobs document fewestSamples script
 
     # Benches to run
     set options [list --samples [list samples $fewestSamples] -j {jobs 1}]
     set chosen [parseArguments $arguments $options $plan bench]
-    set present [configBenches $config]
-    if {$chosen eq [dict keys $plan]} {
-        set missing {}
-        foreach bench $chosen {
-            if {$bench ni $present} {
-                lappend missing $bench
-            }
-        }
-        if {[llength $missing]} {
-            fail "$config has no bench [join $missing { or }] yet, so the full Monte Carlo cannot run (name the benches to run only some of them)"
+    set missing {}
+    foreach bench $chosen {
+        if {$bench ni [configBenches [benchConfig $bench]]} {
+            lappend missing "[benchConfig $bench] has no bench $bench"
         }
     }
-    foreach bench $chosen {
-        if {$bench ni $present} {
-            fail "$config has no bench $bench"
-        }
+    if {[llength $missing] && $chosen eq [dict keys $plan]} {
+        fail "[join $missing {, }] yet, so the full Monte Carlo cannot run (name the benches to run only some of them)"
+    }
+    if {[llength $missing]} {
+        fail [join $missing {, }]
     }
 
     # Provenance
@@ -440,7 +468,7 @@ proc main {arguments} {
         set conditions [readSamples $figure $conditions]
         crossCheck $bench $figure [dict get $run lines] $conditions
 
-        set runs [expr {[llength $conditions] * ($samples + 1)}]
+        set runs [runCount $conditions]
         set seconds [dict get $run seconds]
         puts [format "%s: %d runs in %.1f s on %d cores, %.2f core seconds per run" \
             $bench $runs $seconds $jobs [expr {$seconds * $jobs / $runs}]]

@@ -11,7 +11,7 @@ set document      docs/trends.md
 set study         build/trends
 set jobs          4
 set grid          0.005
-set drawnSource   layout/wakel_draw.tcl
+set drawnSource   layout/wakel_cell.tcl
 
 # Conditions
 set nominal       {tt 27 1.8}

@@ -7,7 +7,8 @@ source [file join [file dirname [info script]] common.tcl]
 
 set config       signoff/wakel_bitcell.toml
 set limits       signoff/wakel_bitcell.limits.toml
-set generator    layout/wakel_cell.tcl
+set generator    layout/wakel_build.tcl
+set layoutSources {layout/wakel_draw.tcl layout/wakel_cell.tcl}
 set cells        {wakel_pair wakel_access wakel_bitcell wakel_tapstrip}
 set matched      {wakel_pair wakel_access wakel_bitcell}
 
@@ -400,8 +401,8 @@ proc benchFiles {benches} {
 }
 
 proc inputFiles {benches} {
-    global config limits generator cells
-    set files [list $config $limits $generator [file join [file dirname $generator] wakel_draw.tcl]]
+    global config limits generator layoutSources cells
+    set files [list $config $limits $generator {*}$layoutSources]
     lappend files {*}[benchFiles $benches]
     foreach cell $cells {
         lappend files build/netlist/$cell.spice

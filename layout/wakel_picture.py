@@ -33,14 +33,16 @@ LAYERS = (
     (67, 20, "li1",    "#c87828",  13),
     (68, 20, "met1",   "#2040e0",  6),
     (69, 20, "met2",   "#c020c0",  10),
+    (70, 20, "met3",   "#10a0a0",  7),
     (66, 44, "licon1", "#303030",  0),
     (67, 44, "mcon",   "#3c3c90",  0),
     (68, 44, "via",    "#700098",  0),
+    (69, 44, "via2",   "#b06000",  0),
 )
 BOUNDARY = (235, 4)
 
 # Label layers and the drawing layers that they name
-LABELS = {(67, 5): (67, 20), (68, 5): (68, 20), (69, 5): (69, 20)}
+LABELS = {(67, 5): (67, 20), (68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
 
 # Scale bar, legend names and port labels are drawn as polygons on a layer of
 # their own in the copy of the layout that the view holds, because the view's

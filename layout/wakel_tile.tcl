@@ -1,7 +1,9 @@
 # ==============================================================================
 # wakel_tile.tcl
-# Builds the bitcell tiles from the row cells
+# Bitcell tiles built from the row cells
 # ==============================================================================
+
+source [file join [file dirname [info script]] wakel_cell.tcl]
 
 # Bitcell columns between two tap strips. The datasheet's tap rule, half the
 # strip pitch, follows from this count.
@@ -13,42 +15,6 @@ array set tiles {
 }
 
 # ------------------------------------------------------------------------------
-# Placement
-# ------------------------------------------------------------------------------
-
-# Rows alternate upright and flipped so that neighbours share their rails, and
-# columns alternate upright and mirrored so that neighbours share their bit-line
-# side. Magic puts the lower-left corner of the placed cell at the box.
-proc place {cell x y mirrored flipped} {
-    set orient [expr {$flipped ? ($mirrored ? "180" : "v") : ($mirrored ? "h" : "0")}]
-    box values $x $y $x $y
-    getcell $cell $orient
-    set placed [box values]
-    select clear
-    return $placed
-}
-
-proc cell_width {cell} {
-    box values 0 0 0 0
-    getcell $cell
-    lassign [box values] x1 y1 x2 y2
-    delete
-    select clear
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
-
-# a small metal patch with a port label on it
-proc port_patch {name layer x y half_width half_height order use direction} {
-    box values [expr {$x - $half_width}] [expr {$y - $half_height}] \
-               [expr {$x + $half_width}] [expr {$y + $half_height}]
-    paint $layer
-    label $name c $layer
-    port make [expr {[lsearch -exact $order $name] + 1}]
-    port use $use
-    port class $direction
-}
-
-# ------------------------------------------------------------------------------
 # Tile
 # ------------------------------------------------------------------------------
 
@@ -56,8 +22,8 @@ proc draw_tile {columns rows} {
     global tap_columns
     upvar #0 wakel::at at wakel::unit unit
     set group $tap_columns
-    lassign [cell_width wakel_bitcell] cell_w height
-    lassign [cell_width wakel_tapstrip] strip_w strip_h
+    lassign [wakel::cell_width wakel_bitcell] cell_w height
+    lassign [wakel::cell_width wakel_tapstrip] strip_w strip_h
     if {$height != $at(H) || $strip_h != $at(H)} {
         error "the row cells are not [expr {$at(H) * $unit(grid)}] um high"
     }
@@ -82,10 +48,10 @@ proc draw_tile {columns rows} {
         set y [expr {$row * $height}]
         set flipped [expr {$row % 2}]
         foreach x $strips {
-            place wakel_tapstrip $x $y 0 $flipped
+            wakel::place wakel_tapstrip $x $y 0 $flipped
         }
         foreach x $column_x column [lsearch -all $column_x *] {
-            place wakel_bitcell $x $y [expr {$column % 2}] $flipped
+            wakel::place wakel_bitcell $x $y [expr {$column % 2}] $flipped
         }
 
         # word line carried over the strips
@@ -123,8 +89,8 @@ proc label_tile {rows layout} {
         set left [expr {$x + $end}]
         set right [expr {$x + $cell_w - $end}]
         lassign [expr {$column % 2 ? [list $right $left] : [list $left $right]}] bl blb
-        port_patch BL$column  m2 $bl  $middle $v $mark $order signal inout
-        port_patch BLB$column m2 $blb $middle $v $mark $order signal inout
+        wakel::port_patch BL$column  m2 $bl  $middle $v $mark $order signal inout
+        wakel::port_patch BLB$column m2 $blb $middle $v $mark $order signal inout
     }
 
     set strip [lindex $strips 0]
@@ -134,7 +100,7 @@ proc label_tile {rows layout} {
         set y [expr {$row * $height}]
         set wl [expr {$row % 2 ? $y + $height - [wakel::mid $at(wl_bottom) $at(wl_top)] \
                                 : $y + [wakel::mid $at(wl_bottom) $at(wl_top)]}]
-        port_patch WL$row m1 $centre $wl $mark $line $order signal input
+        wakel::port_patch WL$row m1 $centre $wl $mark $line $order signal input
     }
 
     # rails: VGND at even row edges, VPWR at odd ones
@@ -144,7 +110,7 @@ proc label_tile {rows layout} {
         set y [expr {$edge * $height}]
         set low [expr {$edge == 0 ? 0 : $y - $rail}]
         set high [expr {$edge == $rows ? $y : $y + $rail}]
-        port_patch $name m1 $centre [wakel::mid $low $high] $mark [wakel::half [expr {$high - $low}]] \
+        wakel::port_patch $name m1 $centre [wakel::mid $low $high] $mark [wakel::half [expr {$high - $low}]] \
             $order [expr {$name eq "VPWR" ? "power" : "ground"}] inout
     }
 
@@ -155,8 +121,8 @@ proc label_tile {rows layout} {
     foreach strip $strips {
         set vnb [expr {$strip + $edge + $strap}]
         set vpb [expr {$strip + $strip_w - $edge - $strap}]
-        port_patch VNB m2 $vnb [wakel::half $height] $strap $mark $order ground inout
-        port_patch VPB m2 $vpb [expr {$height + [wakel::half $height]}] $strap $mark $order power inout
+        wakel::port_patch VNB m2 $vnb [wakel::half $height] $strap $mark $order ground inout
+        wakel::port_patch VPB m2 $vpb [expr {$height + [wakel::half $height]}] $strap $mark $order power inout
     }
 }
 
@@ -191,13 +157,3 @@ proc build_tile {name} {
     lassign $layout width top
     puts [format "wakel_tile: %s is %.3f by %.3f um" $name [expr {$width * $um}] [expr {$top * $um}]]
 }
-
-if {[catch {
-    if {![info exists env(WAKEL_CELL)]} { error "WAKEL_CELL is not set" }
-    source [file join [file dirname [info script]] wakel_draw.tcl]
-    build_tile $env(WAKEL_CELL)
-} problem]} {
-    puts stderr "wakel_tile: $problem"
-    exit 1
-}
-quit -noprompt

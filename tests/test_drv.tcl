@@ -92,11 +92,10 @@ proc expectDrv {name case low high {notes {}} {absent {}}} {
         report $name "drv_mv is $drv, expected $low to $high"
         return
     }
-    foreach pattern $notes {
-        if {![regexp -line -- $pattern $output]} {
-            report $name "no line matches '$pattern'"
-            return
-        }
+    set missing [missingPattern $output $notes]
+    if {$missing ne ""} {
+        report $name "no line matches '$missing'"
+        return
     }
     foreach pattern $absent {
         if {[regexp -line -- $pattern $output line]} {

@@ -90,4 +90,25 @@ expectError overflow_value {700 1e400 710} "'1e400' is not a finite number"
 expectError hexadecimal_value {700 0x2BC 710} "'0x2BC' is not a finite number"
 expectError empty_value {700 {} 710} "'' is not a finite number"
 
+# ------------------------------------------------------------------------------
+# Command benches
+# ------------------------------------------------------------------------------
+
+# A command bench leaves header.spice and command.log, and no nominal run.
+# The log is copied into place, because logs are never committed.
+set folder build/tests/mc/command_sample
+file delete -force $folder
+file mkdir $folder
+file copy tests/cases/mc/command_sample/header.spice $folder/header.spice
+file copy tests/cases/mc/command_sample/command.txt $folder/command.log
+expectReturn command_figure {sampleFigure $folder offset_mv} {2.8123 {}}
+expectReturn command_deck   {runDeck $folder} $folder/header.spice
+expectReturn deck_run_sp    {runDeck tests/cases/mc/deck_sample} tests/cases/mc/deck_sample/run.sp
+set condition [dict create temperature 27 supply {} folders {}]
+expectReturn command_header {checkDeck $folder 3 condition; dict get $condition seen} 1.8
+
+set samples 500
+expectReturn runs_nominal {runCount [list [dict create nominal 1] [dict create nominal 1]]} 1002
+expectReturn runs_command {runCount [list [dict create folders {}]]} 500
+
 exit [expr {$failed > 0}]

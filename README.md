@@ -12,7 +12,7 @@ On a fresh machine with the tools below, two commands build and test the library
     make test
 
 `make` builds every layout, netlist and view under build/.
-`make test` runs the unit tests of the project's own scripts, then `signoff run` on each configuration under signoff/, then the project's own checks (tap distance, tap-strip ports, margin agreement) and the second-method comparisons, and prints the open items of signoff/pending.
+`make test` runs the unit tests of the project's own scripts, then `signoff run` on signoff/wakel_bitcell.toml (the bitcell and its tile) and signoff/wakel_column.toml (the column periphery), then the project's own checks (tap distance, tap-strip ports, margin agreement) and the second-method comparisons, and prints the open items of signoff/pending.
 `make mc` (the 500-sample Monte Carlo), `make study` (the bitcell sizing study), `make trends` (the trends against the reference paper) and `make crossings` (the crossing corners) run outside CI and write docs/mc.md, docs/cell_study.md, docs/trends.md and docs/crossings.md.
 `make pictures` draws the layout pictures of the datasheet into docs/.
 .ci/run installs the Debian packages that are missing and calls `make test` with an empty HOME.
@@ -42,7 +42,7 @@ The folders are laid out as the following table shows.
 | Folder | Contents |
 |---|---|
 | xschem/ | schematics and symbols |
-| layout/ | Magic Tcl generators |
+| layout/ | Magic Tcl generators, one file per cell family, each run through layout/wakel_build.tcl with WAKEL_CELL naming the cell |
 | benches/ | testbench decks and the tclsh scripts that reduce their curves |
 | checks/ | the project's own checks |
 | signoff/ | sign-off configurations, the locked limits files and the open items |
