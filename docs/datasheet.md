@@ -269,10 +269,166 @@ The project's margins are 2.5 to 9 times the paper's, so only the directions com
 At CR = 1.0 the read SNM at tt, 27 C and 1.8 V is 283.4 mV with a narrower pull-down and 262.3 mV with the access device widened to the pull-down's width, the widen_access cell.
 At sf and 125 C the read SNM falls under the row's 150 mV between CR 0.79 and CR 1.00, near CR 0.97, while the widen_access cell keeps 151.1 mV at 1.98 V.
 
-## 2. Runs
+## 2. Column Periphery
+
+### 2.1 Design
+
+The column periphery of one data bit is a stack of four cells under its columns, drawn by the column family's generator (layout/wakel_column.tcl).
+Every cell is a whole number of column pitches wide, the pitch being the bitcell's width of 2.44 um, which the generator reads from the built bitcell.
+The bit lines continue in straight met2 from the array into the periphery at the bitcell's own x positions, 0.26 and 2.18 um in an upright column and mirrored in odd columns.
+
+From the array down, the stack holds a wakel_precharge under each column, the column mux, the sense amplifier and the write driver.
+wakel_periphery stacks them under two columns with wakel_column_mux2, and wakel_periphery4 under four columns with wakel_column_mux4.
+The sense amplifier and the write driver are two pitches wide, so under four columns their rails and control lines are carried on across the other two pitches.
+The stack is shown in the following figure, drawn by `make pictures` from the built GDS.
+
+![wakel_periphery layout](wakel_periphery.png)
+
+Every periphery cell carries its own taps.
+Its substrate taps are tied to VGND and its n-well taps to VPWR, because the periphery runs on the true ground, which is the substrate.
+The periphery therefore has no VPB or VNB port, unlike the bitcell, whose VGND becomes the footer's virtual ground (design review DR-2).
+The rails run in met1 along the cell edges and are 0.30 um wide in each cell, with their mcons 0.18 um from the edge, so that two cells that share a rail keep the mcon spacing between their own mcons.
+The cells are flipped in the stack so that neighbours share rails: the precharge has VPWR at its lower edge, the mux VGND below and VPWR above, the sense amplifier is flipped over the write driver, and the write driver has VGND at the bottom.
+In a stack the rails come in two pieces each, which the level above joins.
+
+The control inputs PCHB, SAE and WE are met1 lines across the full cell width, and each column's select SEL is a met3 line across the full width, one track a column, so that the data bits of a tile join by abutment.
+The data lines DL and DLB run in met2 at 1.22 and 3.66 um from the mux through the sense amplifier into the write driver.
+DIN and DOUT leave in met2 at the bottom edge, and DOUT is carried down through a track that the write driver leaves free at 2.44 um.
+The data-line precharge of the sense amplifier reaches the bit-line precharge's PCHB through a met2 strap at 1.70 um.
+
+### 2.2 Operation
+
+Before each access PCHB is low, and every bit line and both data lines are precharged to VDD and equalised.
+For a read, PCHB rises, the column's SEL rises and the word line turns the cell on.
+The pfet of the column's transmission gate passes the bit-line differential to the data lines, because both lines sit near VDD, where an nfet with its gate at VDD has less gate drive than its threshold.
+While SAE is low the isolation pfets let the latch nodes follow the data lines.
+When SAE rises they cut the latch off from the data lines, the tail nfet fires the latch, and the output inverter drives DOUT to the full supply (DOUT high when BL is above BLB).
+
+For a write, WE rises with DIN, and the write driver pulls DL (DIN low) or DLB (DIN high) to ground through two series nfets.
+The nfet of the selected transmission gate passes the 0 V level to the bit line, where a pfet would stop a threshold above ground.
+Each column makes the complement of its own select with an inverter in the gap between its bit lines, so the mux takes one select a column.
+
+A write leaves one data line at 0 V.
+The sense amplifier therefore holds its own precharge and equaliser of DL and DLB on PCHB, so the precharge after every write restores both data lines to VDD together with the bit lines.
+The charge sharing of design review DR-15, where a data line left at 0 V pulls down the next bit line that the mux selects, cannot occur while the next column's SEL rises after PCHB has returned the data lines to VDD.
+The extracted column benches of stage 2, part 2 hold this in the rows sense_input_swing and sense_input_swing4.
+
+### 2.3 Cell Sizes
+
+The sizes of the periphery cells are given in the following table, from run S2-1.
+The area is the bounding box of all drawn layers, and the wiring capacitance is Magic's C-only extraction.
+
+| Cell | Width (um) | Height (um) | Area (um^2) | Devices | Wiring (fF) |
+|---|---|---|---|---|---|
+| wakel_precharge | 2.44 | 2.275 | 5.551 | 3 | 2.23 |
+| wakel_column_mux2 | 4.88 | 3.77 | 18.398 | 12 | 10.42 |
+| wakel_column_mux4 | 9.76 | 3.77 | 36.795 | 24 | 22.59 |
+| wakel_sense_amp | 4.88 | 4.845 | 23.644 | 14 | 9.25 |
+| wakel_write_driver | 4.88 | 2.52 | 12.298 | 6 | 4.38 |
+| wakel_periphery | 4.88 | 13.41 | 65.441 | 38 | 29.45 |
+| wakel_periphery4 | 9.76 | 13.41 | 130.88 | 56 | 47.21 |
+
+The stretch row periphery_height allows 12 um for wakel_periphery, and the drawn stack is 13.41 um high, so the row is missed by 1.41 um.
+The sense amplifier, with its latch, isolation devices and data-line precharge stacked in 4.845 um, is the tallest part.
+
+### 2.4 Ports
+
+The ports of the periphery cells are given in the following table.
+Ports are listed in the schematics' order, and every port is labelled on its metal in the cell's top cell.
+
+| Cell | Port | Layer | Description |
+|---|---|---|---|
+| wakel_precharge | BL, BLB | met2 | bit lines, full cell height |
+| wakel_precharge | PCHB | met1 | precharge and equalise, active low |
+| wakel_precharge | VPWR | met1 | supply rail at the lower edge |
+| wakel_column_mux2, wakel_column_mux4 | BL0, BLB0 to BL3, BLB3 | met2 | bit lines of the two or four columns, entering at the upper edge |
+| wakel_column_mux2, wakel_column_mux4 | SEL0 to SEL3 | met3 | column selects, active high, full cell width |
+| wakel_column_mux2, wakel_column_mux4 | DL, DLB | met2 | data lines, full cell height |
+| wakel_write_driver | DIN | met2 | write data, at the lower edge |
+| wakel_write_driver | WE | met1 | write enable, active high |
+| wakel_write_driver | DL, DLB | met2 | data lines, full cell height |
+| wakel_sense_amp | DL, DLB | met2 | data lines, full cell height |
+| wakel_sense_amp | SAE | met1 | sense enable, active high |
+| wakel_sense_amp | PCHB | met1 | data-line precharge, active low |
+| wakel_sense_amp | DOUT | met2 | read data, full cell height |
+| wakel_periphery, wakel_periphery4 | BL0, BLB0 to BL3, BLB3 | met2 | bit lines, at the upper edge |
+| wakel_periphery, wakel_periphery4 | PCHB, SEL0 to SEL3, SAE, WE | met1, met3 | controls as in the cells above |
+| wakel_periphery, wakel_periphery4 | DIN, DOUT | met2 | data in and out, at the lower edge |
+| every cell | VPWR, VGND | met1 | rails along the cell edges, VGND tied to the substrate taps and VPWR to the n-well taps |
+
+The sense amplifier also names its latch nodes SA and SAB in its top cell, without making them ports, because the sense bench reads them.
+
+### 2.5 Devices
+
+The devices of the periphery cells are given in the following table.
+Every nfet is a sky130_fd_pr__nfet_01v8 with its body on VGND, and every pfet a sky130_fd_pr__pfet_01v8 with its body on VPWR.
+
+| Cell | Device | Type | W (um) | L (um) | Drain, gate, source |
+|---|---|---|---|---|---|
+| wakel_precharge | MPBL, MPBLB | pfet | 0.84 | 0.15 | BL or BLB, PCHB, VPWR |
+| wakel_precharge | MPEQ | pfet | 0.84 | 0.15 | BL, PCHB, BLB |
+| wakel_column_mux2, 4 (each column c) | MNBLc, MNBLBc | nfet | 0.42 | 0.15 | BLc or BLBc, SELc, DL or DLB |
+| wakel_column_mux2, 4 (each column c) | MPBLc, MPBLBc | pfet | 0.42 | 0.15 | BLc or BLBc, SELBc, DL or DLB |
+| wakel_column_mux2, 4 (each column c) | MNSELc, MPSELc | nfet, pfet | 0.42 | 0.15 | SELBc, SELc, VGND or VPWR |
+| wakel_write_driver | MPINV, MNINV | pfet, nfet | 0.84, 0.42 | 0.15 | DINB, DIN, VPWR or VGND |
+| wakel_write_driver | MNWE0, MNDATA0 | nfet | 0.84 | 0.15 | DL, WE, X1 and X1, DINB, VGND |
+| wakel_write_driver | MNWE1, MNDATA1 | nfet | 0.84 | 0.15 | DLB, WE, X2 and X2, DIN, VGND |
+| wakel_sense_amp | MPCH1, MPCH2 | pfet | 0.42 | 0.15 | DL or DLB, PCHB, VPWR |
+| wakel_sense_amp | MEQ | pfet | 0.42 | 0.15 | DLB, PCHB, DL |
+| wakel_sense_amp | MISO1, MISO2 | pfet | 0.84 | 0.15 | SA or SAB, SAE, DL or DLB |
+| wakel_sense_amp | MPL1, MPL2 | pfet | 0.42 | 0.30 | SA or SAB, SAB or SA, VPWR |
+| wakel_sense_amp | MNL1, MNL2 | nfet | 0.84 | 0.30 | SA or SAB, SAB or SA, TAIL |
+| wakel_sense_amp | MTAIL | nfet | 0.84 | 0.15 | TAIL, SAE, VGND |
+| wakel_sense_amp | MPO, MNO | pfet, nfet | 0.84, 0.42 | 0.15 | DOUT, SAB, VPWR or VGND |
+| wakel_sense_amp | MPOB, MNOB | pfet, nfet | 0.84, 0.42 | 0.15 | DOUTB, SA, VPWR or VGND |
+
+The latch devices are drawn mirror-symmetric about the cell's centre line, and the two latch nfets share the TAIL diffusion.
+The inverter MPOB and MNOB drives no port, and it loads SA as the output inverter loads SAB.
+
+### 2.6 Sense Amplifier
+
+The sense bench (benches/sense.tcl with benches/sense_cap.sp and benches/sense.sp) runs on the extracted wakel_sense_amp and the extracted wakel_periphery at each corner and mismatch sample.
+It first measures the data-line capacitance of the periphery, by the charge that a 150 mV step draws into DL or DLB with every select, SAE and WE low, less the same charge into the lone amplifier, so that the amplifier's own input is not counted twice.
+Each input of the amplifier is then loaded with that capacitance, precharged through the cell's own precharge, and driven through a switch of the bench to the column's common mode, VDD less 75 mV, plus or minus half the differential.
+The switches open 200 ps before SAE rises at 2.4 ns, and the outputs are read 1.5 ns later.
+A decision counts only when the latch has resolved to full swing with DOUT at the matching rail, and a run in which the latch does not resolve is an error of the bench.
+The figure errors counts wrong decisions at +150 mV and -150 mV.
+The input offset is found on the same sample, in the same ngspice run, by 10 bisection steps over plus and minus 160 mV, and it is positive when DL must lie above DLB for DOUT to go high.
+
+The results of run S2-1 are given in the following table.
+
+| Row | Conditions | Errors | Offset (mV) | DL, DLB capacitance (fF) |
+|---|---|---|---|---|
+| sense_150mv | tt, 27 C, 1.8 V, 40 mismatch samples | 0 in every sample | -26.9 to 55.9, mean 6.9, sigma 19.3 | 4.84 to 4.86, 4.44 to 4.46 |
+| sense_150mv_corners | the five corners of the specification, without mismatch | 0 at every corner | 5.6 (sf) to 7.8 (tt, ff) | 4.68 (ff) to 5.11 (fs), 4.27 to 4.70 |
+
+The worst sample keeps 94 mV of the 150 mV differential, 4.9 times the sigma of the samples.
+The offset of about 7 mV without mismatch comes from the drawn cells, which are not exactly symmetric.
+In the sense amplifier the cross-coupling wires run on two li rows and the TAIL wire passes over the SA side, and in the periphery DL carries 0.4 fF more than DLB.
+The share of each in the 7 mV has not been measured.
+The row sense_150mv_corners is the project's own, because the specification's row holds the 40 samples at the typical corner only.
+`make mc` runs the same bench with 500 samples outside CI, and its report is the Wakel Monte Carlo Report.
+
+The offset is checked by a second method in `make crosscheck` (benches/compare_offset.tcl): on the same mismatch sample, in the same run as its bisection, the amplifier fires once a cycle while the input differential steps by 1 mV a cycle over 320 cycles, and the differential at which the decision changes must lie within 5 mV of the bisected offset.
+The sample with the larger offset is compared, and it must lie more than 2.5 mV from zero, so that a swapped sign cannot agree.
+In run S2-1C the two samples gave -8.75 and 11.25 mV by bisection against -11.31 and 8.68 mV by the ramp, so the compared sample agreed within 2.57 mV.
+The ramp reads 2.6 to 3.1 mV lower on both samples and on the cell without mismatch (7.81 against 4.68 mV), and the cause of that common part has not been found.
+
+### 2.7 Faults
+
+One fault is planted in copies of the project by the column sign-off, and the result of run S2-1 is given in the following table.
+
+| Fault | Change | Expected to fail | Result |
+|---|---|---|---|
+| short_bitline_precharge | a via from the BL met2 line of wakel_precharge down to its VPWR rail | lvs | caught: BL and VPWR shorted in wakel_precharge, and BL0 shorted to BL1 and VPWR in both stacks |
+
+The halved write driver of the column is planted with the column write bench in stage 2, part 2.
+
+## 3. Runs
 
 Every figure of this datasheet names one of the runs in the following table.
 Runs S1-1 and S1-1X were made on the hvt cell of stage 1, part 1, and the others on the resized cell.
+In run S2-1C, after the generators were split by cell family, the bitcell sign-off gave every worst figure of run S1-3 again (hold 557.44, read 237.52, write 480.55, DRV 325.39 and mismatch DRV 237.5 mV, area 5.978 um^2).
 
 | Run | Command | Commit | Result |
 |---|---|---|---|
@@ -287,11 +443,17 @@ Runs S1-1 and S1-1X were made on the hvt cell of stage 1, part 1, and the others
 | S1-3T | `make trends` | 791f6d5 | fifteen variants, every one LVS-matched, every run gave its figures |
 | S1-3K | `make crossings` | 216d3e2 | every row met at both crossing corners |
 | S1-3C | `taskset -c 0,1 bash .ci/run` on a clean clone | 25901af | passed: 243 unit cases, SIGNOFF OPEN, tap check passed, the listed margin miss |
+| S2-1 | `taskset -c 2,3 signoff run signoff/wakel_column.toml` | 57c258f | SIGNOFF OPEN, open only through the rows of the extracted columns; the seven periphery cells pass drc, lvs, pex and lef; sense_150mv met; short_bitline_precharge caught |
+| S2-1C | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 57c258f | passed: 340 unit cases, both sign-offs SIGNOFF OPEN, tap check passed, every second method within its limit, the listed margin miss |
 
-## 3. Budget
+## 4. Budget
 
 The sign-off of stage 1, with extraction, the 45 conditions of each row, 360 read and 120 DRV mismatch runs, the 4x4 tile and four faults, took 405 s of wall time on 2 cores in run S1-3.
 Run S1-2 took 578 s for the same rows while it shared the machine with run S1-2M, and stage 1, part 1 took 183 s in run S1-1.
 The stage must stay under 15 minutes on 2 cores.
 The whole of .ci/run, with the unit tests, this sign-off, the own checks and the second methods, took 499 s on 2 cores on a clean clone at commit 25901af with an empty HOME (run S1-3C), where the sign-off's rows took 384 s.
 In run S1-3 the DRC, LVS, extraction and LEF checks of all five cells, the tile among them, took 12 s together, and the four faults 48 s.
+
+The sign-off of stage 2, part 1, with the seven periphery cells, the sense bench at 40 mismatch samples and five corners and one fault, took 92 s of wall time on 2 cores in run S2-1, of which the sense bench took 84 s and the DRC, LVS, extraction and LEF checks 11 s.
+The whole of .ci/run, now with both sign-offs and the offset comparison, took 641 s on 2 cores on a clean clone at commit 57c258f with an empty HOME (run S2-1C).
+The extracted columns of stage 2, part 2 will add their bit-line and write benches to this time.
