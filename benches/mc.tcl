@@ -172,9 +172,8 @@ proc conditionSupply {condition} {
 }
 
 # Conditions as dicts of temperature, supply, the folder of each sample and
-# nominal, set where signoff sim made a nominal run (it makes none for a
-# command bench). Every folder under the bench must be a sample of a planned
-# condition or the nominal run of one. signoff sim leaves the supply out of
+# nominal, set where signoff sim made a nominal run. Every folder under the
+# bench must be a sample of a planned condition or the nominal run of one. signoff sim leaves the supply out of
 # the name when no --at sets it.
 proc findSamples {bench out temperatures supplies} {
     global samples
@@ -391,7 +390,7 @@ proc writeDocument {invocation commit date results} {
         set runs [runCount [dict get $result conditions]]
         append text [format "| %s | `%s` | %d | %.0f |\n" [dict get $result bench] [join [dict get $result command]] $runs [dict get $result seconds]]
     }
-    append text "\nThe runs include the nominal run that signoff sim makes at each condition of a deck, which this page does not use.\n"
+    append text "\nThe runs include the nominal run that signoff sim makes at each condition, which this page does not use.\n"
 
     # One table for each figure
     set section 1

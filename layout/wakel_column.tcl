@@ -1026,7 +1026,6 @@ proc column::placed_label {cell name x y mirrored flipped} {
 # their rails and control lines are carried on across the other two.
 proc column::draw_stack {columns} {
     variable pitch
-    variable bit_line
     set mux wakel_column_mux$columns
     foreach cell [list wakel_write_driver wakel_sense_amp $mux wakel_precharge] {
         lassign [wakel::cell_width $cell] width height
@@ -1079,7 +1078,6 @@ proc column::draw_stack {columns} {
     # rails and control lines of the narrow cells across the wider mux
     if {$width > $narrow} {
         foreach cell {wakel_write_driver wakel_sense_amp} y0 [list $y_driver $y_sense] flipped {0 1} {
-            set mag build/layout/$cell.mag
             foreach piece [metal1_edges $cell $narrow] {
                 lassign $piece y1 y2
                 if {$flipped} {
@@ -1104,9 +1102,7 @@ proc column::draw_stack {columns} {
     set mark [wakel::half $wakel::unit(licon)]
     set marks {}
     for {set column 0} {$column < $columns} {incr column} {
-        lappend marks [list BL$column $mux $column 0 $y_mux 0 0]
-        lappend marks [list BLB$column $mux $column 0 $y_mux 0 0]
-        lappend marks [list SEL$column $mux $column 0 $y_mux 0 0]
+        lappend marks [list BL$column $mux] [list BLB$column $mux] [list SEL$column $mux]
     }
     lappend marks {PCHB wakel_precharge PCHB} {SAE wakel_sense_amp SAE} {WE wakel_write_driver WE} \
                   {DIN wakel_write_driver DIN}

@@ -175,7 +175,7 @@ The footer's leakage row of the tile is a stretch row, and the data-retention ro
 ### 1.8 Monte Carlo
 
 In run S1-2, drv_mc holds at each of the 40 mismatch samples at tt and each temperature, and the read SNM's mean minus three standard deviations is least at 125 C and 1.62 V.
-The 500-sample runs of `make mc` (run S1-2M, seeds 1 to 500 at tt) are recorded in the Wakel Bitcell Monte Carlo page, and the condition with the worst sample of each figure is given in the following table.
+The 500-sample runs of `make mc` (run S1-2M, seeds 1 to 500 at tt, repeated with the same figures in run S2-1M) are recorded in the Wakel Bitcell Monte Carlo page, and the condition with the worst sample of each figure is given in the following table.
 
 | Figure | Condition | Mean (mV) | Sigma (mV) | Least (mV) | Greatest (mV) |
 |---|---|---|---|---|---|
@@ -407,12 +407,15 @@ The offset of about 7 mV without mismatch comes from the drawn cells, which are 
 In the sense amplifier the cross-coupling wires run on two li rows and the TAIL wire passes over the SA side, and in the periphery DL carries 0.4 fF more than DLB.
 The share of each in the 7 mV has not been measured.
 The row sense_150mv_corners is the project's own, because the specification's row holds the 40 samples at the typical corner only.
-`make mc` runs the same bench with 500 samples outside CI, and its report is the Wakel Monte Carlo Report.
+`make mc` runs the same bench with 500 samples outside CI, and in run S2-1M no sample made an error, with offsets from -41.2 to 56.6 mV, a mean of 8.3 mV and a sigma of 18.36 mV (Wakel Bitcell Monte Carlo, section 6).
 
 The offset is checked by a second method in `make crosscheck` (benches/compare_offset.tcl): on the same mismatch sample, in the same run as its bisection, the amplifier fires once a cycle while the input differential steps by 1 mV a cycle over 320 cycles, and the differential at which the decision changes must lie within 5 mV of the bisected offset.
 The sample with the larger offset is compared, and it must lie more than 2.5 mV from zero, so that a swapped sign cannot agree.
 In run S2-1C the two samples gave -8.75 and 11.25 mV by bisection against -11.31 and 8.68 mV by the ramp, so the compared sample agreed within 2.57 mV.
-The ramp reads 2.6 to 3.1 mV lower on both samples and on the cell without mismatch (7.81 against 4.68 mV), and the cause of that common part has not been found.
+The ramp reads 2.6 to 3.1 mV lower on both samples and on the cell without mismatch (7.81 against 4.68 mV).
+Each bisection trial is one cycle from the operating point, where the tail node TAIL has risen to 1.35 V before SAE, while in the ramp every decision follows one 4 ns earlier, which leaves TAIL at 1.09 V (working runs on the ramp deck of run S2-1C without mismatch).
+A falling ramp changes at the same differential as a rising one, 4.7 mV on that cell, so the difference is the tail's starting level and not a memory of the last decision.
+The offset of repeated reads is therefore about 3 mV lower than that of a first read after rest.
 
 ### 2.7 Faults
 
@@ -445,6 +448,7 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S1-3C | `taskset -c 0,1 bash .ci/run` on a clean clone | 25901af | passed: 243 unit cases, SIGNOFF OPEN, tap check passed, the listed margin miss |
 | S2-1 | `taskset -c 2,3 signoff run signoff/wakel_column.toml` | 57c258f | SIGNOFF OPEN, open only through the rows of the extracted columns; the seven periphery cells pass drc, lvs, pex and lef; sense_150mv met; short_bitline_precharge caught |
 | S2-1C | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 57c258f | passed: 340 unit cases, both sign-offs SIGNOFF OPEN, tap check passed, every second method within its limit, the listed margin miss |
+| S2-1M | `taskset -c 2-7 tclsh benches/mc.tcl -j 6`, the command of `make mc` on six cores | e832e03 | no sample of the 15,531 runs failed; every sample meets every row, and 500 sense samples make no error |
 
 ## 4. Budget
 
