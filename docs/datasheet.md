@@ -413,7 +413,7 @@ The offset is checked by a second method in `make crosscheck` (benches/compare_o
 The sample with the larger offset is compared, and it must lie more than 2.5 mV from zero, so that a swapped sign cannot agree.
 In run S2-1C the two samples gave -8.75 and 11.25 mV by bisection against -11.31 and 8.68 mV by the ramp, so the compared sample agreed within 2.57 mV.
 The ramp reads 2.6 to 3.1 mV lower on both samples and on the cell without mismatch (7.81 against 4.68 mV).
-Each bisection trial is one cycle from the operating point, where the tail node TAIL has risen to 1.35 V before SAE, while in the ramp every decision follows one 4 ns earlier, which leaves TAIL at 1.09 V (working runs on the ramp deck of run S2-1C without mismatch).
+Each bisection trial is one cycle from the operating point, where the tail node TAIL has risen to 1.35 V before SAE, while in the ramp every decision follows one 4 ns earlier, which leaves TAIL at 1.09 V (run S2-1W, on the cell without mismatch).
 A falling ramp changes at the same differential as a rising one, 4.7 mV on that cell, so the difference is the tail's starting level and not a memory of the last decision.
 The offset of repeated reads is therefore about 3 mV lower than that of a first read after rest.
 
@@ -448,6 +448,7 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S1-3C | `taskset -c 0,1 bash .ci/run` on a clean clone | 25901af | passed: 243 unit cases, SIGNOFF OPEN, tap check passed, the listed margin miss |
 | S2-1 | `taskset -c 2,3 signoff run signoff/wakel_column.toml` | 57c258f | SIGNOFF OPEN, open only through the rows of the extracted columns; the seven periphery cells pass drc, lvs, pex and lef; sense_150mv met; short_bitline_precharge caught |
 | S2-1C | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 57c258f | passed: 340 unit cases, both sign-offs SIGNOFF OPEN, tap check passed, every second method within its limit, the listed margin miss |
+| S2-1W | the ramp deck of benches/sense.sp, as the offset comparison writes it, run by hand with ngspice without mismatch, rising and falling, with TAIL printed | e832e03 | both ramps change between 4.2 and 5.2 mV; TAIL 1.35 V before SAE in the first cycle and 1.09 V in later ones |
 | S2-1M | `taskset -c 2-7 tclsh benches/mc.tcl -j 6`, the command of `make mc` on six cores | e832e03 | no sample of the 15,531 runs failed; every sample meets every row, and 500 sense samples make no error |
 
 ## 4. Budget
