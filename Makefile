@@ -31,38 +31,27 @@ all: layout netlist views
 
 layout: $(LAYOUTS)
 
-$(CELLS:%=build/layout/%.gds): build/layout/%.gds: $(BUILDER) layout/wakel_cell.tcl
+# One Magic process for each cell, through the one entry point
+$(LAYOUTS): build/layout/%.gds: $(BUILDER)
 	@mkdir -p build/layout build/lef
 	WAKEL_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/wakel_build.tcl </dev/null >build/layout/$*.out 2>&1 \
 	  || { tail -n 20 build/layout/$*.out; exit 1; }
 	@test -s $@ && test -s build/lef/$*.lef
 
+$(CELLS:%=build/layout/%.gds): layout/wakel_cell.tcl
+
 # Tiles place the row cells' saved layouts, so they follow them
-$(TILES:%=build/layout/%.gds): build/layout/%.gds: $(BUILDER) layout/wakel_cell.tcl layout/wakel_tile.tcl \
-                                                   build/layout/wakel_bitcell.gds build/layout/wakel_tapstrip.gds
-	@mkdir -p build/layout build/lef
-	WAKEL_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/wakel_build.tcl </dev/null >build/layout/$*.out 2>&1 \
-	  || { tail -n 20 build/layout/$*.out; exit 1; }
-	@test -s $@ && test -s build/lef/$*.lef
+$(TILES:%=build/layout/%.gds): layout/wakel_cell.tcl layout/wakel_tile.tcl \
+                               build/layout/wakel_bitcell.gds build/layout/wakel_tapstrip.gds
 
 # The periphery takes its pitch from the built bitcell, and the stacks place
 # the built periphery cells
-$(COLUMN:%=build/layout/%.gds): build/layout/%.gds: $(BUILDER) layout/wakel_cell.tcl layout/wakel_column.tcl \
-                                                    build/layout/wakel_bitcell.gds
-	@mkdir -p build/layout build/lef
-	WAKEL_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/wakel_build.tcl </dev/null >build/layout/$*.out 2>&1 \
-	  || { tail -n 20 build/layout/$*.out; exit 1; }
-	@test -s $@ && test -s build/lef/$*.lef
-
+$(COLUMN:%=build/layout/%.gds) $(STACKS:%=build/layout/%.gds): layout/wakel_cell.tcl layout/wakel_column.tcl \
+                                                               build/layout/wakel_bitcell.gds
+$(STACKS:%=build/layout/%.gds): build/layout/wakel_precharge.gds build/layout/wakel_write_driver.gds \
+                                build/layout/wakel_sense_amp.gds
 build/layout/wakel_periphery.gds: build/layout/wakel_column_mux2.gds
 build/layout/wakel_periphery4.gds: build/layout/wakel_column_mux4.gds
-$(STACKS:%=build/layout/%.gds): build/layout/%.gds: $(BUILDER) layout/wakel_cell.tcl layout/wakel_column.tcl \
-                                                    build/layout/wakel_precharge.gds build/layout/wakel_write_driver.gds \
-                                                    build/layout/wakel_sense_amp.gds
-	@mkdir -p build/layout build/lef
-	WAKEL_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/wakel_build.tcl </dev/null >build/layout/$*.out 2>&1 \
-	  || { tail -n 20 build/layout/$*.out; exit 1; }
-	@test -s $@ && test -s build/lef/$*.lef
 
 # ------------------------------------------------------------------------------
 # Netlists

@@ -75,15 +75,13 @@ proc compareOffsets {figures} {
 proc main {} {
     global config out samples argv
     set command [list signoff sim -j 2 $config sense --corner tt --at ramp=1 --samples $samples {*}$argv]
-    puts [join $command]
 
     # A log of an earlier call must never stand in for this one
     file delete -force $out
-    if {[catch {exec {*}$command 2>@1} output]} {
-        set output [string map {"child process exited abnormally" ""} $output]
-        puts "note: signoff sim exited non-zero"
+    lassign [runEchoed $command] status
+    if {$status} {
+        fail "signoff sim failed"
     }
-    puts [string trimright $output]
 
     set offsets [dict create]
     for {set sample 1} {$sample <= $samples} {incr sample} {

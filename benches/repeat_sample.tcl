@@ -22,16 +22,14 @@ set figures {snm_mv snmh_mv snml_mv}
 proc sample {} {
     global config folder figures argv
     set command [list signoff sim -j 2 $config hold --corner tt --at temp=27 --at vdd=1.8 --samples 2 {*}$argv]
-    puts [join $command]
 
     # A post.log of an earlier call must never stand in for this one
     file delete -force build/signoff/wakel_bitcell.sim.hold
-    if {[catch {exec {*}$command 2>@1} output]} {
-        puts $output
+    lassign [runEchoed $command] status
+    if {$status} {
         fail "signoff sim failed"
     }
     if {![file isfile $folder/post.log]} {
-        puts $output
         fail "the sample left no post.log in $folder"
     }
     set text [readText $folder/post.log]

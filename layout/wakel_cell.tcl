@@ -505,12 +505,7 @@ proc build_cell {name} {
     wakel::load_units
     wakel::plan
 
-    wakel::clear_views $name
-
-    # fresh cell
-    if {[cellname list exists $name]} { error "cell $name is already loaded" }
-    load $name -silent
-    snap internal
+    wakel::open_cell $name
     wakel::start
     set width [wakel::draw_[string range $name 6 end]]
     select clear

@@ -87,26 +87,43 @@ proc column::kinds {kind} {
     return {pdiff pmos pdc}
 }
 
-# A row of devices on one horizontal diffusion strip, from the first contact
-# at x. The strip's lower edge is at y and its width is w. Returns the
-# contact and gate x positions.
-proc column::fets {kind x y w items} {
-    lassign [walk $x $items] contacts gates
+# Diffusion, device regions and contact cuts of one horizontal strip, from
+# its lower edge y and width w. The caller gives the contact x positions and
+# the gates as {x length}, and draws their poly and li.
+proc column::strip {kind y w contacts gates} {
     lassign [kinds $kind] diff device cut
     set end [expr {[r licon] / 2 + [r diff_licon]}]
     rect $diff [expr {[lindex $contacts 0] - $end}] $y [expr {[lindex $contacts end] + $end}] [expr {$y + $w}]
-    set endcap [r poly_endcap]
     foreach gate $gates {
-        lassign $gate xg length
-        set half [expr {$length / 2}]
-        rect poly [expr {$xg - $half}] [expr {$y - $endcap}] [expr {$xg + $half}] [expr {$y + $w + $endcap}]
-        rect $device [expr {$xg - $half}] $y [expr {$xg + $half}] [expr {$y + $w}]
+        lassign $gate x length
+        rect $device [expr {$x - $length / 2}] $y [expr {$x + $length / 2}] [expr {$y + $w}]
     }
     set yc [expr {$y + $w / 2}]
-    foreach xc $contacts {
-        wakel::cut $cut [u $xc] [u $yc]
-        wakel::contact_li [u $xc] [u $yc]
+    foreach x $contacts {
+        wakel::cut $cut [u $x] [u $yc]
     }
+}
+
+# A strip with each gate's poly across it and li on each contact
+proc column::fets_at {kind y w contacts gates} {
+    strip $kind $y $w $contacts $gates
+    set endcap [r poly_endcap]
+    foreach gate $gates {
+        lassign $gate x length
+        set half [expr {$length / 2}]
+        rect poly [expr {$x - $half}] [expr {$y - $endcap}] [expr {$x + $half}] [expr {$y + $w + $endcap}]
+    }
+    set yc [expr {$y + $w / 2}]
+    foreach x $contacts {
+        wakel::contact_li [u $x] [u $yc]
+    }
+}
+
+# A row of devices on one horizontal diffusion strip, from the first contact
+# at x, placed at the least pitch. Returns the contact and gate x positions.
+proc column::fets {kind x y w items} {
+    lassign [walk $x $items] contacts gates
+    fets_at $kind $y $w $contacts $gates
     return [list $contacts [lmap gate $gates {lindex $gate 0}]]
 }
 
@@ -133,16 +150,16 @@ proc column::fets_up {kind x1 x2 y items} {
     return [list $contacts [lmap gate $gates {lindex $gate 0}] $top]
 }
 
-# a poly contact with its pad, li and mcon, centred on (x, y)
-proc column::gate_contact {x y {mcon 1}} {
+# A poly contact with its pad, li and mcon, centred on (x, y). Its li runs
+# along x or along y, away from the li beside it.
+proc column::gate_contact {x y {mcon 1} {long x}} {
     set h [expr {[r licon] / 2}]
     wakel::cut pc [u $x] [u $y]
     set side [expr {$h + [r poly_licon]}]
     set end [expr {$h + [r poly_licon_end]}]
     rect poly [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
-    set reach [expr {$h + [r li_licon_end]}]
-    rect li [expr {$x - $reach}] [expr {$y - $h}] [expr {$x + $reach}] [expr {$y + $h}]
-    if {$mcon} { via_m1 $x $y x }
+    wakel::contact_li [u $x] [u $y] $long
+    if {$mcon} { via_m1 $x $y $long }
 }
 
 # mcon with its met1 landing, long in x or y
@@ -165,6 +182,17 @@ proc column::via_m2 {x y} {
     wakel::cut via1 [u $x] [u $y]
     rect m1 [expr {$x - $v}] [expr {$y - $e}] [expr {$x + $v}] [expr {$y + $e}]
     rect m2 [expr {$x - $v}] [expr {$y - $e}] [expr {$x + $v}] [expr {$y + $e}]
+}
+
+# met1 from a contact's mcon across to a via1 on the met2 line at x_line
+proc column::jog {x_contact x_line y} {
+    set h [expr {[r licon] / 2}]
+    set v [expr {[r via1] / 2}]
+    set e [expr {$v + [r via1_end]}]
+    set reach [expr {$h + [r met1_mcon_end]}]
+    rect m1 [expr {min($x_line - $v, $x_contact - $reach)}] [expr {$y - $e}] \
+            [expr {max($x_line + $v, $x_contact + $reach)}] [expr {$y + $e}]
+    via_m2 $x_line $y
 }
 
 # A well or substrate tap from x1 to x2, centred on y, tied in li to an mcon
@@ -259,12 +287,7 @@ proc column::draw_precharge {} {
     # bit lines
     foreach x_line [list $bl $blb] x_contact [list $x_bl $x_blb] {
         via_m1 $x_contact $y_mid
-        set v [expr {[r via1] / 2}]
-        set e [expr {$v + [r via1_end]}]
-        set reach [expr {[r licon] / 2 + [r met1_mcon_end]}]
-        rect m1 [expr {min($x_line - $v, $x_contact - $reach)}] [expr {$y_mid - $e}] \
-                [expr {max($x_line + $v, $x_contact + $reach)}] [expr {$y_mid + $e}]
-        via_m2 $x_line $y_mid
+        jog $x_contact $x_line $y_mid
         line_m2 $x_line $height
     }
 
@@ -384,12 +407,7 @@ proc column::draw_mux {columns} {
         foreach line [list $line_bl $line_blb] xc [list $xc_bl $xc_blb] {
             foreach y [list $y_nlow $y_phigh] {
                 wakel::cut mcon [u $xc] [u $y]
-                set v [expr {[r via1] / 2}]
-                set e [expr {$v + [r via1_end]}]
-                set reach [expr {$h + [r met1_mcon_end]}]
-                rect m1 [expr {min($line - $v, $xc - $reach)}] [expr {$y - $e}] \
-                        [expr {max($line + $v, $xc + $reach)}] [expr {$y + $e}]
-                via_m2 $line $y
+                jog $xc $line $y
             }
             rect m2 [expr {$line - [r via1] / 2}] [expr {$y_nlow - [r via1] / 2 - [r via1_end]}] \
                     [expr {$line + [r via1] / 2}] $height
@@ -416,20 +434,15 @@ proc column::draw_mux {columns} {
         # both onto one met2 stub that carries SEL to its met3 track
         set tab [{*}$X $x_sel_n]
         rect poly [expr {$tab - 0.075}] $y_ngate [expr {$tab + 0.075}] $y_sel
-        column::mux_gate_contact $tab $y_sel
+        gate_contact $tab $y_sel 1 y
         set side [{*}$X $x_sel_p]
         set gate_end [expr {$mirrored ? $left_inv - [r poly_endcap] : $right_inv + [r poly_endcap]}]
         rect poly [expr {min($side, $gate_end)}] [expr {$y_igate - 0.075}] \
                   [expr {max($side, $gate_end)}] [expr {$y_igate + 0.075}]
-        column::mux_gate_contact $side $y_igate
+        gate_contact $side $y_igate 1 y
         set stack [{*}$X $x_stack]
         foreach {xc y} [list $tab $y_sel $side $y_igate] {
-            set v [expr {[r via1] / 2}]
-            set e [expr {$v + [r via1_end]}]
-            set reach [expr {$h + [r met1_mcon_end]}]
-            rect m1 [expr {min($stack - $v, $xc - $reach)}] [expr {$y - $e}] \
-                    [expr {max($stack + $v, $xc + $reach)}] [expr {$y + $e}]
-            via_m2 $stack $y
+            jog $xc $stack $y
         }
         set track [lindex $tracks $column]
         via_m3 $stack $track $width
@@ -486,17 +499,6 @@ proc column::draw_mux {columns} {
     return [list $width $height]
 }
 
-# a poly contact whose li runs along y, away from the strips' li
-proc column::mux_gate_contact {x y} {
-    set h [expr {[r licon] / 2}]
-    wakel::cut pc [u $x] [u $y]
-    set side [expr {$h + [r poly_licon]}]
-    set end [expr {$h + [r poly_licon_end]}]
-    rect poly [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
-    rect li [expr {$x - $h}] [expr {$y - $h - [r li_licon_end]}] [expr {$x + $h}] [expr {$y + $h + [r li_licon_end]}]
-    wakel::cut mcon [u $x] [u $y]
-}
-
 proc column::draw_column_mux2 {} { draw_mux 2 }
 proc column::draw_column_mux4 {} { draw_mux 4 }
 
@@ -504,40 +506,11 @@ proc column::draw_column_mux4 {} { draw_mux 4 }
 # Write driver parts
 # ------------------------------------------------------------------------------
 
-# An n-diffusion strip centred on y, with contacts and gates at the given x.
-# Nothing else in the cell follows the strip's width.
-proc column::write_driver_strip {y w contacts gates length} {
-    set h [expr {[r licon] / 2}]
-    set end [expr {$h + [r diff_licon]}]
-    set low [expr {$y - $w / 2}]
-    set high [expr {$y + $w / 2}]
-    set half [expr {$length / 2}]
-    rect ndiff [expr {[lindex $contacts 0] - $end}] $low [expr {[lindex $contacts end] + $end}] $high
-    foreach x $gates {
-        rect poly [expr {$x - $half}] [expr {$low - [r poly_endcap]}] [expr {$x + $half}] [expr {$high + [r poly_endcap]}]
-        rect nmos [expr {$x - $half}] $low [expr {$x + $half}] $high
-    }
-    foreach x $contacts {
-        wakel::cut ndc [u $x] [u $y]
-        wakel::contact_li [u $x] [u $y]
-    }
-}
-
 # li from (x, y) down or up to an mcon on the rail at rail_y, ending at the mcon
 proc column::write_driver_drop {x y rail_y} {
     set h [expr {[r licon] / 2}]
     rect li [expr {$x - $h}] [expr {min($y, $rail_y) - $h}] [expr {$x + $h}] [expr {max($y, $rail_y) + $h}]
     via_m1 $x $rail_y
-}
-
-# a poly contact with its li long in y and no mcon
-proc column::write_driver_pad {x y} {
-    set h [expr {[r licon] / 2}]
-    wakel::cut pc [u $x] [u $y]
-    set side [expr {$h + [r poly_licon]}]
-    set end [expr {$h + [r poly_licon_end]}]
-    rect poly [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
-    wakel::contact_li [u $x] [u $y]
 }
 
 # ------------------------------------------------------------------------------
@@ -588,8 +561,9 @@ proc column::draw_write_driver {} {
     rect m1 0 [expr {$y_pad - $we_half}] $width [expr {$y_pad + $we_half}]
 
     # pull-down strip
-    write_driver_strip $y_strip $w [list $x_dl_cut $x_vgnd_cut $x_dlb_cut] \
-        [list $x_we_left $x_dinb_gate $x_din_gate $x_we_right] $length
+    set pulls [list $x_we_left $x_dinb_gate $x_din_gate $x_we_right]
+    fets_at n [expr {$y_strip - $w / 2}] $w [list $x_dl_cut $x_vgnd_cut $x_dlb_cut] \
+        [lmap x $pulls {list $x $length}]
     set strip_top [expr {$y_strip + $w / 2}]
     write_driver_drop $x_vgnd_cut $y_strip $y_rail_low
 
@@ -599,7 +573,7 @@ proc column::draw_write_driver {} {
     }
     gate_contact $x_we_left $y_pad
     gate_contact $x_we_right $y_pad
-    write_driver_pad $x_dinb_gate $y_pad
+    gate_contact $x_dinb_gate $y_pad 0 y
     rect poly [expr {$x_din_gate - $half}] $strip_top [expr {$x_din_gate + $half}] $y_gate
 
     # DL and DLB
@@ -682,24 +656,6 @@ proc column::draw_write_driver {} {
 # ------------------------------------------------------------------------------
 # Sense amplifier parts
 # ------------------------------------------------------------------------------
-
-# Diffusion, gate regions and contact cuts of one strip. The caller places the
-# contacts and the gates ({x length}) and draws their poly and li.
-proc column::sense_amp_strip {kind y w contacts gates} {
-    set end [expr {[r licon] / 2 + [r diff_licon]}]
-    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
-    set device [expr {$kind eq "n" ? "nmos" : "pmos"}]
-    set cut [expr {$kind eq "n" ? "ndc" : "pdc"}]
-    rect $diff [expr {[lindex $contacts 0] - $end}] $y [expr {[lindex $contacts end] + $end}] [expr {$y + $w}]
-    foreach gate $gates {
-        lassign $gate x length
-        rect $device [expr {$x - $length / 2}] $y [expr {$x + $length / 2}] [expr {$y + $w}]
-    }
-    set yc [expr {$y + $w / 2}]
-    foreach x $contacts {
-        wakel::cut $cut [u $x] [u $yc]
-    }
-}
 
 proc column::sense_amp_pad {x y {long y}} {
     wakel::contact_li [u $x] [u $y] $long
@@ -795,13 +751,13 @@ proc column::draw_sense_amp {} {
     # Centre column
     # ==========================================================================
 
-    sense_amp_strip n $y_inv_n $w_narrow [list $x_dout $mid $x_doutb] \
+    strip n $y_inv_n $w_narrow [list $x_dout $mid $x_doutb] \
         [list [list $gate_inv_sab 0.15] [list $gate_inv_sa 0.15]]
-    sense_amp_strip n $y_latch_n $w_wide [list $x_sa $mid $x_sab] \
+    strip n $y_latch_n $w_wide [list $x_sa $mid $x_sab] \
         [list [list $gate_sab 0.30] [list $gate_sa 0.30]]
-    sense_amp_strip p $y_latch_p $w_narrow [list $x_sa $mid $x_sab] \
+    strip p $y_latch_p $w_narrow [list $x_sa $mid $x_sab] \
         [list [list $gate_sab 0.30] [list $gate_sa 0.30]]
-    sense_amp_strip p $y_inv_p $w_wide [list $x_dout $mid $x_doutb] \
+    strip p $y_inv_p $w_wide [list $x_dout $mid $x_doutb] \
         [list [list $gate_inv_sab 0.15] [list $gate_inv_sa 0.15]]
 
     # gates, 0.30 through the latch and 0.15 through the inverters, with the
@@ -869,9 +825,9 @@ proc column::draw_sense_amp {} {
 
     # The tail and the left isolation device share one SAE gate line and its
     # contact.
-    sense_amp_strip n $y_latch_n $w_wide [list $x_side_outer $x_side_inner] [list [list $gate_side 0.15]]
-    sense_amp_strip p $y_iso $w_wide [list $x_side_outer $x_side_inner] [list [list $gate_side 0.15]]
-    sense_amp_strip p $y_iso $w_wide [list $x_iso2_inner $x_iso2_outer] [list [list $gate_iso2 0.15]]
+    strip n $y_latch_n $w_wide [list $x_side_outer $x_side_inner] [list [list $gate_side 0.15]]
+    strip p $y_iso $w_wide [list $x_side_outer $x_side_inner] [list [list $gate_side 0.15]]
+    strip p $y_iso $w_wide [list $x_iso2_inner $x_iso2_outer] [list [list $gate_iso2 0.15]]
     set iso_top [expr {$y_iso + $w_wide + $endcap}]
     rect poly [expr {$gate_side - 0.075}] $wide_low [expr {$gate_side + 0.075}] $iso_top
     rect poly [expr {$gate_iso2 - 0.075}] $y_sae [expr {$gate_iso2 + 0.075}] $iso_top
@@ -913,9 +869,9 @@ proc column::draw_sense_amp {} {
 
     # The precharge sits 0.2 um above the isolation rows, because its gate ends
     # would otherwise face the isolation gate ends at less than poly spacing.
-    sense_amp_strip p $y_pre $w_narrow [list $x_pre_vpwr $x_side_outer $x_side_inner] \
+    strip p $y_pre $w_narrow [list $x_pre_vpwr $x_side_outer $x_side_inner] \
         [list [list $gate_pre 0.15] [list $gate_side 0.15]]
-    sense_amp_strip p $y_pre $w_narrow [list $x_iso2_outer $x_pre2_vpwr] [list [list $gate_pre2 0.15]]
+    strip p $y_pre $w_narrow [list $x_iso2_outer $x_pre2_vpwr] [list [list $gate_pre2 0.15]]
 
     set bar_low [expr {$y_pre + $w_narrow + [r poly_diff]}]
     set bar_high [expr {$bar_low + 0.16}]
@@ -992,9 +948,7 @@ proc column::draw_sense_amp {} {
 proc column::labels {cell} {
     set path build/layout/$cell.mag
     if {![file exists $path]} { error "$path is not built" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [wakel::read_file $path]
     set found {}
     foreach {- layer x1 y1 x2 y2 name} [regexp -all -inline -line \
             {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
@@ -1137,9 +1091,7 @@ proc column::draw_stack {columns} {
 # units: its rails and its control lines
 proc column::metal1_edges {cell width} {
     set path build/layout/$cell.mag
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [wakel::read_file $path]
     set pieces {}
     set section ""
     foreach line [split $text \n] {
@@ -1181,13 +1133,9 @@ proc build_column {name} {
     }
     wakel::load_units
     wakel::plan
-    wakel::clear_views $name
     addpath build/layout
     column::read_bitcell
-
-    if {[cellname list exists $name]} { error "cell $name is already loaded" }
-    load $name -silent
-    snap internal
+    wakel::open_cell $name
     wakel::start
     lassign [column::draw_[string range $name 6 end]] width height
     select clear

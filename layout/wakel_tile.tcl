@@ -141,13 +141,10 @@ proc build_tile {name} {
     foreach cell {wakel_bitcell wakel_tapstrip} {
         if {![file exists build/layout/$cell.mag]} { error "build/layout/$cell.mag is not built" }
     }
-    wakel::clear_views $name
 
     # Subcells are read from build/layout, where the tile is saved beside them.
     addpath build/layout
-    if {[cellname list exists $name]} { error "cell $name is already loaded" }
-    load $name -silent
-    snap internal
+    wakel::open_cell $name
     set layout [draw_tile $columns $rows]
     label_tile $rows $layout
     select clear
