@@ -12,11 +12,12 @@ CELLS    := wakel_pair wakel_access wakel_bitcell wakel_tapstrip
 TILES    := wakel_array4x4
 COLUMN   := wakel_precharge wakel_column_mux2 wakel_column_mux4 wakel_write_driver wakel_sense_amp
 STACKS   := wakel_periphery wakel_periphery4
+COLUMNS  := wakel_column16 wakel_column16_mux4
 CONFIGS  := signoff/wakel_bitcell.toml signoff/wakel_column.toml
 
 BUILDER  := layout/wakel_build.tcl layout/wakel_draw.tcl
 
-BUILT    := $(CELLS) $(TILES) $(COLUMN) $(STACKS)
+BUILT    := $(CELLS) $(TILES) $(COLUMN) $(STACKS) $(COLUMNS)
 LAYOUTS  := $(BUILT:%=build/layout/%.gds)
 NETLISTS := $(BUILT:%=build/netlist/%.spice)
 
@@ -40,9 +41,12 @@ $(LAYOUTS): build/layout/%.gds: $(BUILDER)
 
 $(CELLS:%=build/layout/%.gds): layout/wakel_cell.tcl
 
-# Tiles place the row cells' saved layouts, so they follow them
-$(TILES:%=build/layout/%.gds): layout/wakel_cell.tcl layout/wakel_tile.tcl \
-                               build/layout/wakel_bitcell.gds build/layout/wakel_tapstrip.gds
+# Tiles place the row cells' saved layouts, so they follow them. The tile
+# generator reads the periphery's labels through the column generator.
+$(TILES:%=build/layout/%.gds) $(COLUMNS:%=build/layout/%.gds): layout/wakel_cell.tcl layout/wakel_tile.tcl \
+                                                               layout/wakel_column.tcl \
+                                                               build/layout/wakel_bitcell.gds \
+                                                               build/layout/wakel_tapstrip.gds
 
 # The periphery takes its pitch from the built bitcell, and the stacks place
 # the built periphery cells
@@ -52,6 +56,10 @@ $(STACKS:%=build/layout/%.gds): build/layout/wakel_precharge.gds build/layout/wa
                                 build/layout/wakel_sense_amp.gds
 build/layout/wakel_periphery.gds: build/layout/wakel_column_mux2.gds
 build/layout/wakel_periphery4.gds: build/layout/wakel_column_mux4.gds
+
+# The columns place the built stacks under their bitcells
+build/layout/wakel_column16.gds: build/layout/wakel_periphery.gds
+build/layout/wakel_column16_mux4.gds: build/layout/wakel_periphery4.gds
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -83,6 +91,12 @@ build/netlist/wakel_periphery4.spice: xschem/wakel_precharge.sch xschem/wakel_pr
                                       xschem/wakel_sense_amp.sch xschem/wakel_sense_amp.sym \
                                       xschem/wakel_write_driver.sch xschem/wakel_write_driver.sym
 
+# The columns place the periphery's parts themselves, beside the row cells
+COLUMN_PARTS := wakel_bitcell wakel_tapstrip wakel_pair wakel_access \
+                wakel_precharge wakel_sense_amp wakel_write_driver
+build/netlist/wakel_column16.spice: $(foreach part,$(COLUMN_PARTS) wakel_column_mux2,xschem/$(part).sch xschem/$(part).sym)
+build/netlist/wakel_column16_mux4.spice: $(foreach part,$(COLUMN_PARTS) wakel_column_mux4,xschem/$(part).sch xschem/$(part).sym)
+
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
@@ -112,6 +126,8 @@ signoff: all
 # held to the listing. An error of the check itself still fails.
 checks: signoff taps
 	tclsh checks/tapstrip_ports.tcl build/layout/wakel_tapstrip.mag build/netlist/wakel_tapstrip.spice
+	tclsh checks/probe_labels.tcl build/layout/wakel_column16.mag 2
+	tclsh checks/probe_labels.tcl build/layout/wakel_column16_mux4.mag 4
 	tclsh checks/margins.tcl --pair write build/signoff/wakel_bitcell/spec
 	@output=$$(tclsh checks/margins.tcl --pair read build/signoff/wakel_bitcell/spec 2>&1); status=$$?; \
 	  echo "$$output"; \
@@ -123,7 +139,7 @@ checks: signoff taps
 
 # tap rule of every layout that holds bitcells
 taps: layout
-	@status=0; for tile in $(TILES); do \
+	@status=0; for tile in $(TILES) $(COLUMNS); do \
 	  echo "$$tile:"; $(PYTHON) checks/tap_distance.py build/layout/$$tile.gds || status=1; \
 	done; exit $$status
 
@@ -132,6 +148,7 @@ crosscheck: all
 	tclsh benches/compare_write.tcl
 	tclsh benches/compare_drv.tcl
 	tclsh benches/compare_offset.tcl
+	tclsh benches/compare_bitline.tcl
 	tclsh benches/repeat_sample.tcl
 
 # ------------------------------------------------------------------------------

@@ -17,6 +17,8 @@ array set families {
     wakel_sense_amp     column
     wakel_periphery     column
     wakel_periphery4    column
+    wakel_column16      tile
+    wakel_column16_mux4 tile
 }
 
 # The family files are sourced at global level, because the tile family keeps

@@ -151,12 +151,14 @@ proc column::fets_up {kind x1 x2 y items} {
 }
 
 # A poly contact with its pad, li and mcon, centred on (x, y). Its li runs
-# along x or along y, away from the li beside it.
-proc column::gate_contact {x y {mcon 1} {long x}} {
+# along x or along y, away from the li beside it, and its pad takes the
+# longer poly overlap along pad.
+proc column::gate_contact {x y {mcon 1} {long x} {pad y}} {
     set h [expr {[r licon] / 2}]
     wakel::cut pc [u $x] [u $y]
     set side [expr {$h + [r poly_licon]}]
     set end [expr {$h + [r poly_licon_end]}]
+    if {$pad eq "x"} { lassign [list $end $side] side end }
     rect poly [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
     wakel::contact_li [u $x] [u $y] $long
     if {$mcon} { via_m1 $x $y $long }
@@ -243,8 +245,10 @@ proc column::frame {width height} {
 # ------------------------------------------------------------------------------
 
 # Drawn with VPWR at the bottom edge, which the mux below shares. The top edge
-# faces the array's bottom row, so its metal and n-well keep the spacing that
-# row's VGND rail and n-diffusion need.
+# abuts the array's bottom row, so its metal, poly and n-well keep the spacing
+# that row's VGND rail, pull-down poly and n-diffusion need. The gate contact
+# takes its longer poly overlap along x, so that the gate bar ends 0.12 um
+# under the edge, more than half the poly spacing.
 proc column::draw_precharge {} {
     variable pitch
     variable bit_line
@@ -279,8 +283,8 @@ proc column::draw_precharge {} {
     set g1 [lindex $gates 0]
     set g3 [lindex $gates end]
     rect poly [expr {$g1 - 0.075}] $bar_low [expr {$g3 + 0.075}] \
-              [expr {$y_gate + [r licon] / 2 + [r poly_licon_end]}]
-    gate_contact [lindex $gates 1] $y_gate
+              [expr {$y_gate + [r licon] / 2 + [r poly_licon]}]
+    gate_contact [lindex $gates 1] $y_gate 1 x x
     rect m1 0 [expr {$y_gate - [r licon] / 2 - [r met1_mcon]}] \
             $pitch [expr {$y_gate + [r licon] / 2 + [r met1_mcon]}]
 

@@ -1,9 +1,10 @@
 # ==============================================================================
 # wakel_tile.tcl
-# Bitcell tiles built from the row cells
+# Bitcell tiles and columns built from the row cells
 # ==============================================================================
 
 source [file join [file dirname [info script]] wakel_cell.tcl]
+source [file join [file dirname [info script]] wakel_column.tcl]
 
 # Bitcell columns between two tap strips. The datasheet's tap rule, half the
 # strip pitch, follows from this count.
@@ -14,11 +15,27 @@ array set tiles {
     wakel_array4x4  {4 4}
 }
 
+# columns, rows and periphery of each column cell
+array set column_tiles {
+    wakel_column16       {2 16 wakel_periphery}
+    wakel_column16_mux4  {4 16 wakel_periphery4}
+}
+
+# Power straps of the array in um. The VPWR strap runs 0.74 um in from the
+# outer edge of column 0, because under the precharge that is the one free
+# met2 track between the bit line and the mux's data line. The VGNDV strap
+# is its mirror image in the last column.
+array set column_straps {
+    offset  0.74
+    width   0.60
+}
+
 # ------------------------------------------------------------------------------
 # Tile
 # ------------------------------------------------------------------------------
 
-proc draw_tile {columns rows} {
+# base is the y of the bottom row, above any periphery
+proc draw_tile {columns rows {base 0}} {
     global tap_columns
     upvar #0 wakel::at at wakel::unit unit
     set group $tap_columns
@@ -45,7 +62,7 @@ proc draw_tile {columns rows} {
     set top [expr {$rows * $height}]
 
     for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {$row * $height}]
+        set y [expr {$base + $row * $height}]
         set flipped [expr {$row % 2}]
         foreach x $strips {
             wakel::place wakel_tapstrip $x $y 0 $flipped
@@ -63,6 +80,7 @@ proc draw_tile {columns rows} {
         }
     }
 
+    incr top $base
     property FIXED_BBOX "0 0 $width $top"
     property LEFclass BLOCK
     return [list $width $top $strips $column_x $cell_w $strip_w]
@@ -82,7 +100,6 @@ proc label_tile {rows layout} {
 
     set v [wakel::half $unit(via1)]
     set mark [wakel::half $unit(licon)]
-    set height $at(H)
     set end $at(end)
     set middle [wakel::mid $at(P0) $at(P1)]
     foreach x $column_x column [lsearch -all $column_x *] {
@@ -92,12 +109,23 @@ proc label_tile {rows layout} {
         wakel::port_patch BL$column  m2 $bl  $middle $v $mark $order signal inout
         wakel::port_patch BLB$column m2 $blb $middle $v $mark $order signal inout
     }
+    label_rows $rows $layout 0 $order {VPWR VGND VPB VNB}
+}
+
+# Word lines, row-edge rails and body straps of the rows from base up. rails
+# names the nets of the bitcell's VPWR, VGND, VPB and VNB.
+proc label_rows {rows layout base order rails} {
+    upvar #0 wakel::at at wakel::unit unit
+    lassign $layout width top strips column_x cell_w strip_w
+    lassign $rails vpwr vgnd vpb vnb
+    set mark [wakel::half $unit(licon)]
+    set height $at(H)
 
     set strip [lindex $strips 0]
     set centre [expr {$strip + [wakel::half $strip_w]}]
     set line [wakel::half [expr {$at(wl_top) - $at(wl_bottom)}]]
     for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {$row * $height}]
+        set y [expr {$base + $row * $height}]
         set wl [expr {$row % 2 ? $y + $height - [wakel::mid $at(wl_bottom) $at(wl_top)] \
                                 : $y + [wakel::mid $at(wl_bottom) $at(wl_top)]}]
         wakel::port_patch WL$row m1 $centre $wl $mark $line $order signal input
@@ -106,12 +134,12 @@ proc label_tile {rows layout} {
     # rails: VGND at even row edges, VPWR at odd ones
     set rail $unit(rail)
     for {set edge 0} {$edge <= $rows} {incr edge} {
-        set name [expr {$edge % 2 ? "VPWR" : "VGND"}]
-        set y [expr {$edge * $height}]
-        set low [expr {$edge == 0 ? 0 : $y - $rail}]
+        set name [expr {$edge % 2 ? $vpwr : $vgnd}]
+        set y [expr {$base + $edge * $height}]
+        set low [expr {$edge == 0 ? $y : $y - $rail}]
         set high [expr {$edge == $rows ? $y : $y + $rail}]
         wakel::port_patch $name m1 $centre [wakel::mid $low $high] $mark [wakel::half [expr {$high - $low}]] \
-            $order [expr {$name eq "VPWR" ? "power" : "ground"}] inout
+            $order [expr {$name eq $vpwr ? "power" : "ground"}] inout
     }
 
     # Body straps, as wakel_tapstrip draws them. The straps of different
@@ -119,10 +147,208 @@ proc label_tile {rows layout} {
     set edge [wakel::half $unit(met2_space)]
     set strap [wakel::half $unit(met2_width)]
     foreach strip $strips {
-        set vnb [expr {$strip + $edge + $strap}]
-        set vpb [expr {$strip + $strip_w - $edge - $strap}]
-        wakel::port_patch VNB m2 $vnb [wakel::half $height] $strap $mark $order ground inout
-        wakel::port_patch VPB m2 $vpb [expr {$height + [wakel::half $height]}] $strap $mark $order power inout
+        set x_vnb [expr {$strip + $edge + $strap}]
+        set x_vpb [expr {$strip + $strip_w - $edge - $strap}]
+        wakel::port_patch $vnb m2 $x_vnb [expr {$base + [wakel::half $height]}] $strap $mark $order ground inout
+        wakel::port_patch $vpb m2 $x_vpb [expr {$base + $height + [wakel::half $height]}] $strap $mark \
+            $order power inout
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Column
+# ------------------------------------------------------------------------------
+
+# The bitcell columns of one data bit over their periphery, whose precharge
+# abuts the bottom row. No cell is placed under the tap strips, where the
+# periphery's power straps run.
+proc draw_column {columns rows periphery} {
+    lassign [wakel::cell_width $periphery] periphery_w base
+    set layout [draw_tile $columns $rows $base]
+    lassign $layout width top strips column_x cell_w
+    if {$periphery_w != $columns * $cell_w} {
+        error "$periphery is not $columns bitcell columns wide"
+    }
+    wakel::place $periphery [lindex $column_x 0] 0 0 0
+    set layout [concat $layout $base]
+    join_periphery_rails $periphery $layout
+    join_array_rails $periphery $rows $layout
+    return $layout
+}
+
+# a net name on a small patch of its own layer, without a port
+proc probe_patch {name layer x y} {
+    set mark [wakel::half $wakel::unit(licon)]
+    box values [expr {$x - $mark}] [expr {$y - $mark}] [expr {$x + $mark}] [expr {$y + $mark}]
+    paint $layer
+    label $name c $layer
+}
+
+# The periphery's ports keep the stack's own labels. The array's pull-down
+# rails become VGNDV, and its substrate straps are labelled VGND, because the
+# substrate is the periphery's ground.
+proc label_column {columns rows periphery layout} {
+    upvar #0 wakel::at at
+    lassign $layout width top strips column_x cell_w strip_w base
+    set x0 [lindex $column_x 0]
+    set order {}
+    for {set row 0} {$row < $rows} {incr row} { lappend order WL$row }
+    lappend order PCHB
+    for {set column 0} {$column < $columns} {incr column} { lappend order SEL$column }
+    lappend order SAE WE DIN DOUT VPWR VGND VGNDV VPB
+
+    # periphery ports
+    set probes {}
+    foreach label [column::labels $periphery] {
+        lassign $label name layer x1 y1 x2 y2
+        set x [expr {$x0 + [wakel::mid $x1 $x2]}]
+        set y [wakel::mid $y1 $y2]
+        if {[regexp {^BLB?\d+$} $name]} {
+            lappend probes [list $name $layer $x $y]
+            continue
+        }
+        if {$name ni $order} { error "$periphery has a port $name that the column does not" }
+        switch $name {
+            VPWR    { lassign {power inout} use direction }
+            VGND    { lassign {ground inout} use direction }
+            DOUT    { lassign {signal output} use direction }
+            default { lassign {signal input} use direction }
+        }
+        wakel::port_patch $name $layer $x $y [wakel::half [expr {$x2 - $x1}]] [wakel::half [expr {$y2 - $y1}]] \
+            $order $use $direction
+    }
+
+    # array ports, and VGNDV on its strap too
+    label_rows $rows $layout $base $order {VPWR VGNDV VPB VGND}
+    set mark [wakel::half $wakel::unit(licon)]
+    wakel::port_patch VGNDV m3 [lindex [array_straps $layout] 1] [wakel::mid $base $top] $mark $mark \
+        $order ground inout
+
+    # Probes: bit lines, data lines and every storage node, named as in the
+    # schematic. Row 0 is the row next to the periphery.
+    foreach probe $probes { probe_patch {*}$probe }
+
+    # data lines on the write driver, which sits at the stack's origin
+    foreach name {DL DLB} {
+        probe_patch $name {*}[column::placed_label wakel_write_driver $name $x0 0 0 0]
+    }
+
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$base + $row * $at(H)}]
+        foreach x $column_x column [lsearch -all $column_x *] {
+            foreach node {Q QB} {
+                lassign [column::placed_label wakel_bitcell $node $x $y [expr {$column % 2}] [expr {$row % 2}]] \
+                    layer x_node y_node
+                probe_patch ${node}${row}_$column $layer $x_node $y_node
+            }
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Column power
+# ------------------------------------------------------------------------------
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# via1 and via2 stacked on (x, y), with met1 and met2 pads long in x. The
+# met1 pad keeps the via's end overlap where the via reaches past a rail.
+proc via_stack {x y} {
+    set v1 [wakel::half $wakel::unit(via1)]
+    set v2 [wakel::half [column::u [column::r via2]]]
+    set end [expr {$v1 + $wakel::unit(via1_end)}]
+    set pad [expr {$v2 + [column::u [column::r via2_end]]}]
+    paint_rect m1 [expr {$x - $end}] [expr {$y - $v1}] [expr {$x + $end}] [expr {$y + $v1}]
+    paint_rect m2 [expr {$x - $pad}] [expr {$y - $v2}] [expr {$x + $pad}] [expr {$y + $v2}]
+    paint_rect via1 [expr {$x - $v1}] [expr {$y - $v1}] [expr {$x + $v1}] [expr {$y + $v1}]
+    paint_rect via2 [expr {$x - $v2}] [expr {$y - $v2}] [expr {$x + $v2}] [expr {$y + $v2}]
+}
+
+# The periphery's VPWR and VGND rails, as {y1 y2} from the bottom up, read
+# from its labels
+proc periphery_rails {periphery} {
+    set rails [dict create VPWR {} VGND {}]
+    foreach label [column::labels $periphery] {
+        lassign $label name layer x1 y1 x2 y2
+        if {$name in {VPWR VGND} && $layer eq "metal1"} { dict lappend rails $name [list $y1 $y2] }
+    }
+    dict for {name spans} $rails {
+        if {$spans eq {}} { error "$periphery has no $name rail label on metal1" }
+        dict set rails $name [lsort -integer -index 0 $spans]
+    }
+    return $rails
+}
+
+# The periphery's rails are carried out under the tap strips. There a met2
+# strap joins the VGND rails and runs on up into the strip's substrate strap,
+# and a second one joins the VPWR rails.
+proc join_periphery_rails {periphery layout} {
+    upvar #0 wakel::unit unit
+    lassign $layout width top strips column_x cell_w strip_w base
+    set v [wakel::half $unit(via1)]
+    set edge [wakel::half $unit(met2_space)]
+    set rails [periphery_rails $periphery]
+
+    # The via on the half rail at the bottom edge is raised off the edge, so
+    # that the strap's met2 still overlaps it there.
+    set lowest [expr {$v + $unit(via1_end)}]
+    dict for {name spans} $rails {
+        set vias($name) [lmap span $spans {wakel::max [wakel::mid {*}$span] $lowest}]
+    }
+
+    foreach strip $strips {
+        set x_vgnd [expr {$strip + $edge + $v}]
+        set x_vpwr [expr {$strip + $strip_w - $edge - $v}]
+        foreach name {VPWR VGND} x [list $x_vpwr $x_vgnd] {
+            foreach span [dict get $rails $name] y $vias($name) {
+                paint_rect m1 $strip [lindex $span 0] [expr {$strip + $strip_w}] [lindex $span 1]
+                paint_rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+            }
+        }
+        paint_rect m2 [expr {$x_vgnd - $v}] 0 [expr {$x_vgnd + $v}] $base
+        paint_rect m2 [expr {$x_vpwr - $v}] [expr {[lindex $vias(VPWR) 0] - $lowest}] \
+                      [expr {$x_vpwr + $v}] [expr {[lindex $vias(VPWR) end] + $lowest}]
+    }
+}
+
+# x of the array's VPWR strap over column 0 and VGNDV strap over the last
+proc array_straps {layout} {
+    global column_straps
+    lassign $layout width top strips column_x cell_w
+    set offset [column::u $column_straps(offset)]
+    return [list [expr {[lindex $column_x 0] + $offset}] [expr {[lindex $column_x end] + $cell_w - $offset}]]
+}
+
+# A met3 strap over column 0 gathers the array's VPWR rails and runs down
+# over the precharge to the periphery's top VPWR rail, and one over the last
+# column gathers the VGNDV rails. Each rail it joins gets a via stack.
+proc join_array_rails {periphery rows layout} {
+    global column_straps
+    upvar #0 wakel::at at
+    lassign $layout width top strips column_x cell_w strip_w base
+    set half [wakel::half [column::u $column_straps(width)]]
+
+    # Stacks on the half rails at the array's edges sit half a met3 line in
+    # from the edge. Their via1 reaches past the rail into met1 that the row
+    # leaves free there.
+    set inset [wakel::half [column::u [column::r met3_line]]]
+    set stacks(VPWR) [list [wakel::mid {*}[lindex [dict get [periphery_rails $periphery] VPWR] end]]]
+    set stacks(VGNDV) {}
+    for {set edge 0} {$edge <= $rows} {incr edge} {
+        set y [expr {$base + $edge * $at(H)}]
+        if {$edge == 0} { incr y $inset }
+        if {$edge == $rows} { incr y -$inset }
+        lappend stacks([expr {$edge % 2 ? "VPWR" : "VGNDV"}]) $y
+    }
+
+    foreach name {VPWR VGNDV} x [array_straps $layout] {
+        foreach y $stacks($name) { via_stack $x $y }
+        set low [expr {[lindex $stacks($name) 0] - $inset}]
+        set high [expr {[lindex $stacks($name) end] + $inset}]
+        paint_rect m3 [expr {$x - $half}] $low [expr {$x + $half}] $high
     }
 }
 
@@ -131,22 +357,32 @@ proc label_tile {rows layout} {
 # ------------------------------------------------------------------------------
 
 proc build_tile {name} {
-    global tiles
-    if {![info exists tiles($name)]} {
-        error "WAKEL_CELL is '$name', not one of: [lsort [array names tiles]]"
+    global tiles column_tiles
+    if {[info exists tiles($name)]} {
+        lassign $tiles($name) columns rows
+        set parts {wakel_bitcell wakel_tapstrip}
+    } elseif {[info exists column_tiles($name)]} {
+        lassign $column_tiles($name) columns rows periphery
+        set parts [list wakel_bitcell wakel_tapstrip $periphery]
+    } else {
+        error "WAKEL_CELL is '$name', not one of: [lsort [concat [array names tiles] [array names column_tiles]]]"
     }
-    lassign $tiles($name) columns rows
     wakel::load_units
     wakel::plan
-    foreach cell {wakel_bitcell wakel_tapstrip} {
+    foreach cell $parts {
         if {![file exists build/layout/$cell.mag]} { error "build/layout/$cell.mag is not built" }
     }
 
     # Subcells are read from build/layout, where the tile is saved beside them.
     addpath build/layout
     wakel::open_cell $name
-    set layout [draw_tile $columns $rows]
-    label_tile $rows $layout
+    if {[info exists tiles($name)]} {
+        set layout [draw_tile $columns $rows]
+        label_tile $rows $layout
+    } else {
+        set layout [draw_column $columns $rows $periphery]
+        label_column $columns $rows $periphery $layout
+    }
     select clear
 
     wakel::save_views $name layout/wakel_tile.tcl
