@@ -184,3 +184,136 @@ proc rowSection {section title rows none intro columns} {
     }
     return $text
 }
+
+# ------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------
+
+# .spiceinit of the decks that the command benches write
+set spiceInit {
+set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+}
+
+# A log counts only when ngspice printed no error and reached the deck's
+# last line, because a failed measure leaves the control block running.
+proc readLog {path} {
+    set text [readText $path]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M|\merror:} $line]} {
+            error "$path holds '[string trim $line]'"
+        }
+    }
+    if {![regexp -line {^done\s*$} $text]} {
+        error "$path ends before the deck's last line"
+    }
+    return $text
+}
+
+# Log lines are split at white space, never read as Tcl lists, because
+# ngspice prints quotes and braces of its own
+proc words {line} {
+    return [regexp -all -inline {\S+} $line]
+}
+
+proc numbers {path line count} {
+    set fields [lrange [words $line] 1 end]
+    if {[llength $fields] != $count} {
+        error "$path holds '$line', where $count numbers were expected"
+    }
+    foreach field $fields {
+        if {![finiteNumber $field]} {
+            error "$path holds '$line', in which '$field' is not a finite number"
+        }
+    }
+    return $fields
+}
+
+# The template's title line gives way to the run's own title, includes and
+# parameters
+proc composeDeck {template title includes parameters} {
+    set text [readText $template]
+    if {![regexp {^\*[^\n]*\n(.*)$} $text -> body]} {
+        error "$template does not start with a title line"
+    }
+    set deck "$title\n"
+    foreach path $includes {
+        append deck ".include \"$path\"\n"
+    }
+    foreach {name value} $parameters {
+        append deck ".param $name=$value\n"
+    }
+    return "$deck$body"
+}
+
+proc runSpice {deck log} {
+    if {[catch {exec ngspice -b $deck >& $log} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "ngspice exited [lindex $code 2] on $deck (see $log)"
+        }
+        error "ngspice cannot run $deck: $message"
+    }
+}
+
+proc environment {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set, so this script does not run under signoff"
+    }
+    return $env($name)
+}
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+# Inner nets of a cell, named as in its schematic, added to the ports of its
+# subcircuit so that a deck can drive them
+proc exposeNets {text cell nets} {
+    set lines [split $text \n]
+    set start -1
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" [lindex $lines $index]]} {
+            if {$start >= 0} {
+                error "the netlist defines $cell twice"
+            }
+            set start $index
+        }
+    }
+    if {$start < 0} {
+        error "the netlist holds no .subckt $cell"
+    }
+
+    set header [lindex $lines $start]
+    set last $start
+    while {[regexp {^\+(.*)$} [lindex $lines [expr {$last + 1}]] -> more]} {
+        append header " [string trim $more]"
+        incr last
+    }
+    set ports [lrange [words $header] 2 end]
+
+    set found {}
+    for {set index [expr {$last + 1}]} {$index < [llength $lines]} {incr index} {
+        set line [lindex $lines $index]
+        if {[regexp -nocase {^\.ends} $line]} break
+        if {[regexp {^[*.]} $line]} continue
+        foreach token [lrange [words [regsub -all {[()]} $line " "]] 1 end] {
+            lappend found [string toupper $token]
+        }
+    }
+    foreach net $nets {
+        if {[lsearch -exact [lmap port $ports {string toupper $port}] $net] >= 0} {
+            error "$cell already has a port $net"
+        }
+        if {[lsearch -exact $found $net] < 0} {
+            error "$cell holds no net $net"
+        }
+    }
+
+    set joined [concat [lrange $lines 0 [expr {$start - 1}]] [list "$header [join $nets]"] \
+        [lrange $lines [expr {$last + 1}] end]]
+    return [join $joined \n]
+}

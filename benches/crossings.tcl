@@ -10,6 +10,7 @@ set usage "usage: tclsh benches/crossings.tcl ?-j J? ?blocks...?"
 set root     [file normalize [file join [file dirname [info script]] ..]]
 set script   benches/crossings.tcl
 set document docs/crossings.md
+set folder   build/signoff
 set jobs     2
 
 # Each block names its crossing configuration, the rows to run, and the
@@ -27,11 +28,71 @@ set blocks {
             ff_hot  {locked ff  temperatures {125}  supplies {1.62}}
         }
     }
+    wakel_column {
+        config    signoff/crossings_column.toml
+        rows      {bitline_swing_all sense_input_swing column_write half_select}
+        worst     {docs/datasheet.md "2.9 Sign-off Figures" S2-2}
+        crossings {
+            ss_cold {locked ss  temperatures {-40}  supplies {1.62}}
+            ff_hot  {locked ff  temperatures {125}  supplies {1.62}}
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------
 # Configuration
 # ------------------------------------------------------------------------------
+
+# readConfig of benches/common.tcl, with a list that runs over several lines
+# joined into one. The column's configuration lists its cells that way, and
+# the shared reader stops at the second line.
+proc readBlockConfig {path} {
+    set config [dict create corner {} bench {} spec {}]
+    set table ""
+    set entry {}
+    set open ""
+    foreach line [concat [split [readText $path] \n] {{[end]}}] {
+        set line [string trim [regsub {\s#.*$|^#.*$} $line ""]]
+        if {$open ne ""} {
+            if {$line eq "\[end\]"} {
+                error "$path ends inside the list '$open'"
+            }
+            set line "$open $line"
+            set open ""
+        }
+        if {$line eq ""} continue
+        if {[regexp {^\w+\s*=\s*\[} $line] && [regexp -all {\[} $line] > [regexp -all {\]} $line]} {
+            set open $line
+            continue
+        }
+
+        if {[regexp {^\[\[?\s*([^]\s]+)\s*\]\]?$} $line -> next]} {
+            if {$table in {corner bench spec}} {
+                dict lappend config $table $entry
+            }
+            set table $next
+            set entry {}
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            error "$path holds '$line', which the reader cannot parse"
+        }
+        if {$table eq "" && $key eq "include"} {
+            foreach {- included} [regexp -all -inline {"([^"]*)"} $value] {
+                set inner [readBlockConfig $included]
+                foreach name {corner bench spec} {
+                    dict set config $name [concat [dict get $config $name] [dict get $inner $name]]
+                }
+            }
+            continue
+        }
+        if {[regexp {^"(.*)"$} $value -> text]} {
+            set value $text
+        }
+        dict set entry $key $value
+    }
+    return $config
+}
 
 # A row to run, with its bench and its figure's name in the bench's output
 proc findRow {config name} {
@@ -69,7 +130,8 @@ proc findRow {config name} {
 }
 
 # Worst figure and condition of each row, from a datasheet table that gives
-# them in columns named Row, Worst and Condition
+# them in columns named Row, Worst and Condition. A stretch row is marked
+# "(stretch)" after its name.
 proc readWorst {path heading} {
     set lines [split [readText $path] \n]
     set title ""
@@ -100,7 +162,7 @@ proc readWorst {path heading} {
             continue
         }
         if {[regexp {^-+$} [lindex $cells 0]]} continue
-        set row [lindex $cells [lsearch $columns Row]]
+        set row [regsub {\s+\(stretch\)$} [lindex $cells [lsearch $columns Row]] ""]
         set text [lindex $cells [lsearch $columns Worst]]
         if {![regexp {^(\S+)(\s.*)?$} $text -> value] || ![finiteNumber $value]} {
             error "the worst figure of $row in '$heading' of $path is '$text', not a number"
@@ -127,6 +189,27 @@ proc judge {value row} {
     return met
 }
 
+# A figure that a bench prints more than once, once for each read or write,
+# comes as its least and greatest values (1352.4..1616.6). The row is judged
+# on the end nearer to failing it.
+proc worstOf {text row} {
+    if {[finiteNumber $text]} {
+        return $text
+    }
+    set end {[-+]?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
+    if {![regexp "^($end)\\.\\.($end)\$" $text -> first second]
+            || ![finiteNumber $first] || ![finiteNumber $second]} {
+        error "'$text' is neither a finite number nor a range of two"
+    }
+    if {[dict exists $row min] && [dict exists $row max]} {
+        error "row [dict get $row name] has both a min and a max, so the range '$text' has no single worst end"
+    }
+    if {[dict exists $row min]} {
+        return [expr {min($first, $second)}]
+    }
+    return [expr {max($first, $second)}]
+}
+
 proc conditionText {corner temperature supply} {
     return "$corner, $temperature C, [format %.2f $supply] V"
 }
@@ -135,8 +218,9 @@ proc conditionText {corner temperature supply} {
 # temperature and supply. A result line reads
 #   BENCH CORNER temp=T vdd=V: name=value, name=value, ...
 # and a failed run puts its message in place of the figures. Every condition
-# must have exactly one line holding the row's figure as a finite number, and
-# signoff's own verdict on the row must agree with the one made here.
+# must have exactly one line holding the row's figure as a finite number or
+# range, and signoff's own verdict on the row must agree with the one made
+# here.
 proc reduce {lines row corners temperatures supplies} {
     set bench [dict get $row bench]
     set figure [dict get $row name_in_bench]
@@ -198,9 +282,8 @@ proc reduce {lines row corners temperatures supplies} {
         if {![dict exists $pairs $figure]} {
             error "$bench at [conditionText {*}$key] printed no $figure"
         }
-        set value [dict get $pairs $figure]
-        if {![finiteNumber $value]} {
-            error "$figure of $bench at [conditionText {*}$key] is '$value', not a finite number"
+        if {[catch {worstOf [dict get $pairs $figure] $row} value]} {
+            error "$figure of $bench at [conditionText {*}$key]: $value"
         }
         dict set results $key $value
     }
@@ -240,15 +323,32 @@ proc reduce {lines row corners temperatures supplies} {
 # Runs
 # ------------------------------------------------------------------------------
 
-# signoff sim exits non-zero for a missed row as well as for a failed run, so
-# its status is only held against the verdicts of the reduction.
-proc runBench {block crossing plan row} {
-    global jobs
+# Rows of each bench, in the order the block lists them
+proc benchGroups {rows} {
+    set groups [dict create]
+    foreach row $rows {
+        dict lappend groups [dict get $row bench] $row
+    }
+    return $groups
+}
+
+# One call of signoff sim for every row of a bench. signoff sim exits
+# non-zero for a missed row as well as for a failed run, and it judges every
+# row of the bench, not only those of the block, so a non-zero status must
+# be matched by a missed verdict somewhere in its output.
+proc runBench {block crossing plan rows} {
+    global folder jobs
+    set bench [dict get [lindex $rows 0] bench]
+    foreach row $rows {
+        if {[dict get $row bench] ne $bench} {
+            error "row [dict get $row name] is of bench [dict get $row bench], not $bench"
+        }
+    }
     set corners [list $crossing [dict get $plan locked]]
-    set out build/signoff/crossings.$block.$crossing.[dict get $row bench]
+    set out $folder/crossings.$block.$crossing.$bench
     file delete -force $out
 
-    set command [list signoff sim [dict get $plan config] [dict get $row bench] \
+    set command [list signoff sim [dict get $plan config] $bench \
         --corner [join $corners ,] --samples 0 -j $jobs \
         --at temp=[join [dict get $plan temperatures] ,] \
         --at vdd=[join [dict get $plan supplies] ,] --out $out]
@@ -257,18 +357,18 @@ proc runBench {block crossing plan row} {
     lassign [runEchoed $command] status lines
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
-    if {[catch {reduce $lines $row $corners [dict get $plan temperatures] [dict get $plan supplies]} figures]} {
-        fail "[dict get $row bench] at $crossing: $figures"
+    set judged {}
+    foreach row $rows {
+        if {[catch {reduce $lines $row $corners [dict get $plan temperatures] [dict get $plan supplies]} figures]} {
+            error "$bench at $crossing: $figures"
+        }
+        lappend judged [dict create row $row crossing $crossing figures $figures]
     }
-    set missed 0
-    foreach figure $figures {
-        if {[dict get $figure status] eq "missed"} { incr missed }
+    if {$status && [lsearch -regexp $lines {^row \S+, missed:}] < 0} {
+        error "signoff sim exited non-zero for $bench at $crossing, where every row of it was met"
     }
-    if {$status && !$missed} {
-        fail "signoff sim exited non-zero for [dict get $row bench] at $crossing, where every figure was found and met"
-    }
-    return [dict create command $command seconds $seconds figures $figures out $out \
-        runs [llength $figures]]
+    return [dict create bench $bench command $command seconds $seconds out $out judged $judged \
+        runs [llength [dict get [lindex $judged 0] figures]]]
 }
 
 # Transistors, fixed capacitors and resistors, and kit resistor or capacitor
@@ -355,6 +455,8 @@ proc writeDocument {invocation commit date results} {
     append text "A crossing corner pairs a process extreme with the end of the temperature range opposite its locked corner, and sets the kit's resistors and capacitors to the extreme opposite the transistors (low with slow transistors, high with fast ones).\n"
     append text "The row benches of each block are run once at its crossings, outside CI, on the extracted layout and without mismatch.\n"
     append text "Each bench runs the locked corner of the same process at the same temperatures and supplies in the same call, so that any difference between the two comes from the resistor and capacitor setting alone.\n"
+    append text "A bench that serves more than one row of a block is run once at each crossing, and every one of those rows is judged from its output.\n"
+    append text "Where a bench prints a figure once for each read or write, the row is judged on the worst of those values at each condition, which is the least for a row with a minimum and the greatest for a row with a maximum.\n"
     append text "The runs were made at commit $commit on $date.\n\n"
 
     append text "The crossing corners are given in the following table.\n\n"
@@ -394,19 +496,19 @@ proc writeDocument {invocation commit date results} {
         append text "| Row | Limit | Unit | Crossing | Temperature (C) | Supply (V) | Figure | Status | Locked corner | Worst of $signoffRun | Against worst |\n"
         append text "|---|---|---|---|---|---|---|---|---|---|---|\n"
         set largest 0.0
-        foreach run [dict get $result runs] {
-            set row [dict get $run row]
+        foreach judgement [dict get $result judged] {
+            set row [dict get $judgement row]
             set name [dict get $row name]
             set unit [dict get $row unit]
             set worstValue [dict get $worst rows $name value]
             set locked [dict create]
-            foreach figure [dict get $run figures] {
-                if {[dict get $figure corner] ne [dict get $run crossing]} {
+            foreach figure [dict get $judgement figures] {
+                if {[dict get $figure corner] ne [dict get $judgement crossing]} {
                     dict set locked [list [dict get $figure temperature] [dict get $figure supply]] $figure
                 }
             }
-            foreach figure [dict get $run figures] {
-                if {[dict get $figure corner] ne [dict get $run crossing]} continue
+            foreach figure [dict get $judgement figures] {
+                if {[dict get $figure corner] ne [dict get $judgement crossing]} continue
                 set twin [dict get $locked [list [dict get $figure temperature] [dict get $figure supply]]]
                 set value [dict get $figure value]
                 set largest [expr {max($largest, abs($value - [dict get $twin value]))}]
@@ -434,11 +536,15 @@ proc writeDocument {invocation commit date results} {
         append text " ([join [dict get $counts models] {, }]), [countText [dict get $counts capacitors] {capacitor of fixed value} {capacitors of fixed value}]"
         append text ", [countText [dict get $counts resistors] resistor {resistors of fixed value}]"
         append text " and [countText [dict get $counts kit] {resistor or capacitor device of the kit} {resistor or capacitor devices of the kit}].\n"
-        append text "Magic writes the wiring capacitances as fixed values from its extraction rules, and the kit's settings do not scale them, so the resistor and capacitor extreme can reach the block only through kit devices and transistor models.\n"
+        set wiring "wiring capacitances"
+        if {[dict get $counts resistors]} {
+            set wiring "wiring capacitances and resistances"
+        }
+        append text "Magic writes the $wiring as fixed values from its extraction rules, and the kit's settings do not scale them, so the resistor and capacitor extreme can reach the block only through kit devices and transistor models.\n"
         append text "In this kit the res and cap settings select the parameters of the resistor and capacitor models and the drain resistance of the high-voltage transistors.\n"
         append text "The models of the 1.8 V transistors read none of them, and their junction capacitance follows the transistor corner.\n"
-        if {$largest < 0.005} {
-            append text "Every figure at a crossing equals the figure of its locked corner within 0.01, the resolution of the figures that signoff sim prints, so for $block the setting changes no figure, and each crossing gives the figures of its locked corner at the same temperature and supply.\n"
+        if {$largest == 0} {
+            append text "Every figure at a crossing equals the figure of its locked corner in the five significant digits that signoff sim prints, so for $block the setting changes no figure, and each crossing gives the figures of its locked corner at the same temperature and supply.\n"
         } else {
             append text [format "The figures at the crossings differ from those of the locked corners by up to %.2f in the unit of their row.\n" $largest]
         }
@@ -511,7 +617,7 @@ proc main {arguments} {
     foreach block $chosen {
         set entry [dict get $blocks $block]
         if {[catch {
-            set config [readConfig [dict get $entry config]]
+            set config [readBlockConfig [dict get $entry config]]
             set rows [lmap name [dict get $entry rows] {findRow $config $name}]
             set worst [readWorst {*}[lrange [dict get $entry worst] 0 1]]
             foreach name [dict get $entry rows] {
@@ -528,19 +634,31 @@ proc main {arguments} {
             fail "$block: $problem"
         }
 
+        # Runs
         set runs {}
+        set judged {}
         dict for {crossing plan} $corners {
-            foreach row $rows {
-                set run [runBench $block $crossing $plan $row]
-                puts [format "%s %s at %s: %d runs in %.1f s" $block [dict get $row bench] $crossing \
+            set byRow [dict create]
+            dict for {bench benchRows} [benchGroups $rows] {
+                if {[catch {runBench $block $crossing $plan $benchRows} run]} {
+                    fail "$block: $run"
+                }
+                puts [format "%s %s at %s: %d runs in %.1f s" $block $bench $crossing \
                     [dict get $run runs] [dict get $run seconds]]
-                lappend runs [dict merge $run [dict create bench [dict get $row bench] row $row crossing $crossing]]
+                lappend runs $run
+                foreach judgement [dict get $run judged] {
+                    dict set byRow [dict get $judgement row name] $judgement
+                }
+            }
+            foreach name [dict get $entry rows] {
+                lappend judged [dict get $byRow $name]
             }
         }
         if {[catch {census [dict get [lindex $runs 0] out]} counts]} {
             fail "$block: $counts"
         }
-        lappend results [dict create block $block corners $corners runs $runs worst $worst census $counts]
+        lappend results [dict create block $block corners $corners runs $runs judged $judged \
+            worst $worst census $counts]
     }
 
     set missed [writeDocument $invocation $commit $date $results]

@@ -24,51 +24,6 @@ set outputMargin   0.1
 set currentLimit   1e-6
 set capacitanceMax 50e-15
 
-set spiceInit {
-set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set norefvalue
-}
-
-# ------------------------------------------------------------------------------
-# ngspice output
-# ------------------------------------------------------------------------------
-
-# A log counts only when ngspice printed no error and reached the deck's
-# last line, because a failed measure leaves the control block running.
-proc readLog {path} {
-    set text [readText $path]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M|\merror:} $line]} {
-            error "$path holds '[string trim $line]'"
-        }
-    }
-    if {![regexp -line {^done\s*$} $text]} {
-        error "$path ends before the deck's last line"
-    }
-    return $text
-}
-
-# Log lines are split at white space, never read as Tcl lists, because
-# ngspice prints quotes and braces of its own
-proc words {line} {
-    return [regexp -all -inline {\S+} $line]
-}
-
-proc numbers {path line count} {
-    set fields [lrange [words $line] 1 end]
-    if {[llength $fields] != $count} {
-        error "$path holds '$line', where $count numbers were expected"
-    }
-    foreach field $fields {
-        if {![finiteNumber $field]} {
-            error "$path holds '$line', in which '$field' is not a finite number"
-        }
-    }
-    return $fields
-}
-
 # ------------------------------------------------------------------------------
 # Data-line capacitance
 # ------------------------------------------------------------------------------
@@ -76,49 +31,7 @@ proc numbers {path line count} {
 # The data lines are inner nets of wakel_periphery, named DL and DLB as in
 # its schematic, and the capacitance deck drives them as two extra ports.
 proc exposeDataLines {text} {
-    set lines [split $text \n]
-    set start -1
-    for {set index 0} {$index < [llength $lines]} {incr index} {
-        if {[regexp -nocase {^\.subckt\s+wakel_periphery\s} [lindex $lines $index]]} {
-            if {$start >= 0} {
-                error "the netlist defines wakel_periphery twice"
-            }
-            set start $index
-        }
-    }
-    if {$start < 0} {
-        error "the netlist holds no .subckt wakel_periphery"
-    }
-
-    set header [lindex $lines $start]
-    set last $start
-    while {[regexp {^\+(.*)$} [lindex $lines [expr {$last + 1}]] -> more]} {
-        append header " [string trim $more]"
-        incr last
-    }
-    set ports [lrange [words $header] 2 end]
-
-    set nets {}
-    for {set index [expr {$last + 1}]} {$index < [llength $lines]} {incr index} {
-        set line [lindex $lines $index]
-        if {[regexp -nocase {^\.ends} $line]} break
-        if {[regexp {^[*.]} $line]} continue
-        foreach token [lrange [words [regsub -all {[()]} $line " "]] 1 end] {
-            lappend nets [string toupper $token]
-        }
-    }
-    foreach net {DL DLB} {
-        if {[lsearch -exact [lmap port $ports {string toupper $port}] $net] >= 0} {
-            error "wakel_periphery already has a port $net"
-        }
-        if {[lsearch -exact $nets $net] < 0} {
-            error "wakel_periphery holds no net $net"
-        }
-    }
-
-    set joined [concat [lrange $lines 0 [expr {$start - 1}]] [list "$header DL DLB"] \
-        [lrange $lines [expr {$last + 1}] end]]
-    return [join $joined \n]
+    return [exposeNets $text wakel_periphery {DL DLB}]
 }
 
 # Returns the capacitance of DL and DLB in farads, the periphery's less the
@@ -344,45 +257,6 @@ proc rampOffset {search records supply} {
         error "the decision falls from 1 to 0 as DL rises above DLB, between $below and $above mV"
     }
     return [expr {($below + $above) / 2.0}]
-}
-
-# ------------------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------------------
-
-# The template's title line gives way to the run's own title, includes and
-# parameters
-proc composeDeck {template title includes parameters} {
-    set text [readText $template]
-    if {![regexp {^\*[^\n]*\n(.*)$} $text -> body]} {
-        error "$template does not start with a title line"
-    }
-    set deck "$title\n"
-    foreach path $includes {
-        append deck ".include \"$path\"\n"
-    }
-    foreach {name value} $parameters {
-        append deck ".param $name=$value\n"
-    }
-    return "$deck$body"
-}
-
-proc runSpice {deck log} {
-    if {[catch {exec ngspice -b $deck >& $log} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "ngspice exited [lindex $code 2] on $deck (see $log)"
-        }
-        error "ngspice cannot run $deck: $message"
-    }
-}
-
-proc environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set, so this script does not run under signoff"
-    }
-    return $env($name)
 }
 
 # ------------------------------------------------------------------------------
