@@ -85,7 +85,7 @@ proc compareTimes {simulated hand} {
 # ------------------------------------------------------------------------------
 
 proc main {} {
-    global config out work corner argv benchDir spiceInit
+    global config out work corner agreement argv benchDir spiceInit
     set command [list signoff sim $config bitline --corner $corner {*}$argv]
 
     # A log of an earlier call must never stand in for this one
