@@ -311,22 +311,24 @@ Each column makes the complement of its own select with an inverter in the gap b
 A write leaves one data line at 0 V.
 The sense amplifier therefore holds its own precharge and equaliser of DL and DLB on PCHB, so the precharge after every write restores both data lines to VDD together with the bit lines.
 The charge sharing of design review DR-15, where a data line left at 0 V pulls down the next bit line that the mux selects, cannot occur while the next column's SEL rises after PCHB has returned the data lines to VDD.
-The extracted column benches of stage 2, part 2 hold this in the rows sense_input_swing and sense_input_swing4.
+The bit-line benches of the extracted columns hold this in the rows sense_input_swing and sense_input_swing4 (section 2.9).
 
 ### 2.3 Cell Sizes
 
-The sizes of the periphery cells are given in the following table, from run S2-1.
-The area is the bounding box of all drawn layers, and the wiring capacitance is Magic's C-only extraction.
+The sizes of the periphery cells and the columns are given in the following table, from run S2-2.
+The area is the bounding box of all drawn layers, and the wiring capacitance is Magic's extraction, C-only for the periphery cells and with wire resistance for the columns.
 
 | Cell | Width (um) | Height (um) | Area (um^2) | Devices | Wiring (fF) |
 |---|---|---|---|---|---|
-| wakel_precharge | 2.44 | 2.275 | 5.551 | 3 | 2.23 |
+| wakel_precharge | 2.44 | 2.275 | 5.551 | 3 | 2.22 |
 | wakel_column_mux2 | 4.88 | 3.77 | 18.398 | 12 | 10.42 |
 | wakel_column_mux4 | 9.76 | 3.77 | 36.795 | 24 | 22.59 |
 | wakel_sense_amp | 4.88 | 4.845 | 23.644 | 14 | 9.25 |
 | wakel_write_driver | 4.88 | 2.52 | 12.298 | 6 | 4.38 |
-| wakel_periphery | 4.88 | 13.41 | 65.441 | 38 | 29.45 |
-| wakel_periphery4 | 9.76 | 13.41 | 130.88 | 56 | 47.21 |
+| wakel_periphery | 4.88 | 13.41 | 65.441 | 38 | 29.44 |
+| wakel_periphery4 | 9.76 | 13.41 | 130.88 | 56 | 47.19 |
+| wakel_column16 | 6.56 | 52.61 | 345.12 | 230 | 166.10 |
+| wakel_column16_mux4 | 11.44 | 52.61 | 601.86 | 440 | 272.36 |
 
 The stretch row periphery_height allows 12 um for wakel_periphery, and the drawn stack is 13.41 um high, so the row is missed by 1.41 um.
 The sense amplifier, with its latch, isolation devices and data-line precharge stacked in 4.845 um, is the tallest part.
@@ -417,15 +419,129 @@ Each bisection trial is one cycle from the operating point, where the tail node 
 A falling ramp changes at the same differential as a rising one, 4.7 mV on that cell, so the difference is the tail's starting level and not a memory of the last decision.
 The offset of repeated reads is therefore about 3 mV lower than that of a first read after rest.
 
-### 2.7 Faults
+### 2.7 Columns
 
-One fault is planted in copies of the project by the column sign-off, and the result of run S2-1 is given in the following table.
+wakel_column16 is one data bit of the 16x16 tile: 16 rows of two bitcell columns between two tap strips, placed by the tile generator (layout/wakel_tile.tcl) over wakel_periphery.
+wakel_column16_mux4 is one data bit of the 64x4 tile, with four bitcell columns over wakel_periphery4.
+The rows are flipped and the columns mirrored as in wakel_array4x4, and the array's bottom row abuts the precharge, so the bit lines run in straight met2 from row 15 into the mux.
+Row 0 is the row next to the periphery and row 15 the far row, and column 0 is the leftmost bitcell column.
+The precharge's gate contact takes its longer poly overlap along the row, so that its gate bar ends 0.12 um under the cell's top edge and keeps the poly spacing to the pull-down gates of the bottom row.
+The schematics (xschem/wakel_column16.sch and xschem/wakel_column16_mux4.sch) place the periphery's parts directly rather than the stack's symbol, so that DL and DLB are nets of the column itself.
+
+The rails are joined in metal inside each column, because an extraction with wire resistance turns rails that are joined only by their labels into resistors of many kilohms.
+Under each tap strip, where no periphery cell stands, the periphery's met1 rails are carried out to the cell edge and joined by two met2 straps, one for VGND, which runs on up into the strip's substrate strap, and one for VPWR.
+Over the array a met3 strap above column 0 gathers every VPWR rail through a via stack at each rail and runs down over the precharge to the periphery's upper VPWR rail, and a met3 strap above the last column gathers every pull-down rail into VGNDV.
+After this the extracted resistance from VGND to any source of the periphery is at most 307 ohm, against 16 kohm with the rails joined by label (run S2-2W).
+The array's substrate is the periphery's, whose taps tie it to VGND, so the bitcells' VNB is part of VGND, while their pull-down rails stay apart on VGNDV, the later virtual ground (design review DR-2).
+
+The ports of both columns are given in the following table, in the order of the schematics.
+
+| Port | Layer | Description |
+|---|---|---|
+| WL0 to WL15 | met1 | word lines, labelled at the left edge |
+| PCHB | met1 | precharge of the bit lines and data lines, active low |
+| SEL0, SEL1 (SEL0 to SEL3) | met3 | column selects, active high |
+| SAE | met1 | sense enable, active high |
+| WE | met1 | write enable, active high |
+| DIN, DOUT | met2 | write data and read data, at the bottom edge |
+| VPWR | met1, met3 | supply of the array and the periphery |
+| VGND | met1, met2 | true ground of the periphery and the substrate |
+| VGNDV | met1, met3 | pull-down rails of the bitcells |
+| VPB | met2 | n-well of the bitcells |
+
+Every net that a column bench probes or sets is labelled in the column's top cell with its schematic name, without being a port, because under a layout fault the sign-off reaches only top-cell labels (design review DR-18).
+These are the bit lines BL0, BLB0 and onwards, the data lines DL and DLB, and the storage nodes of every cell, Q<row>_<column> and QB<row>_<column>.
+checks/probe_labels.tcl holds every net that the benches name against the labels of the built layout in `make test`.
+
+### 2.8 Column Benches
+
+The column benches run on the extracted columns with wire resistance, through benches/column.tcl, which writes the deck from a template (benches/bitline.sp or benches/colwrite.sp), sets the starting state of every cell, runs ngspice with the KLU solver and reduces the traces.
+The bench drives PCHB, the selects, the far word line, WE and DIN from ideal sources, holds the other word lines and SAE low, and ties VGND and VGNDV to ground.
+Every access follows the same timing: PCHB and the column's select rise, the word line (and WE in a write) rises 100 ps later with a 50 ps edge and stays high for 2 ns, and 100 ps after it falls PCHB, the select and WE fall for a precharge of 1 ns.
+The 1 ns precharge is the planned precharge of the tile's control.
+Every cell holds its planned data before the first access and after the last, and a cell that is not written and changes voids the run.
+
+The bit-line bench reads the far row of one column after a write of opposite data in another column, in four accesses: a write of 1 into column b, a read of column a (which holds 0), a write of 0 into column a, and a read of column b (which holds 1).
+Column a is column 0 and column b is column 1 in wakel_column16 and column 3 in wakel_column16_mux4, so every read follows a write that left the opposite data line at ground (design review DR-15).
+The other 15 rows of a read column hold the opposite of the far cell, so that their access devices leak against the read.
+For each read it prints swing_mv, the bit-line differential in the sense of the data 1.5 ns after the word line's 50 % point, sa_swing_mv, the differential of DL and DLB at the same time, and t150_ps, the time from the word line's 50 % point to 150 mV on the bit lines.
+It also prints recovery_mv, the largest shortfall from VDD of any bit line or data line at the end of a precharge.
+
+The column write bench writes 1 and then 0 into the far cell of column 0, with WE and the word line rising together, and times each write from the word line's 50 % point to Q crossing QB (write_ps).
+The far cells of the other columns are half-selected in both writes, and half_select_errors counts those that hold other data after a write than before.
+min_pulse_ps, for each polarity, is the shortest word-line pulse that writes the cell from the opposite state, found by 7 bisection steps between 0 and 2 ns, each trial a write of its own from the operating point.
+A trial counts as written only when Q minus QB has reached half the supply in the written sense 400 ps after WE falls.
+A write that does not flip the cell within its 2 ns pulse prints 2000 ps, a lower bound, and says so.
+
+The bit-line bench takes time steps of at most 10 ps, which move t150 by 0.35 % against 5 ps, where 20 ps would move it by up to 1.4 %.
+The write bench takes steps of at most 20 ps, which move no figure by more than 0.1 % against 10 ps (run S2-2W).
+
+### 2.9 Sign-off Figures
+
+The rows of the specification on the columns are given in the following table, each with its worst condition in run S2-2.
+
+| Row | Limit | Worst | Condition | Status |
+|---|---|---|---|---|
+| bitline_swing | at least 150 mV | 1368.3 mV | ss | met |
+| sense_input_swing | at least 150 mV | 1374.4 mV | ss | met |
+| bitline4_swing | at least 150 mV | 1534.4 mV | ss | met |
+| sense_input_swing4 | at least 150 mV | 1519.2 mV | ss | met |
+| column_write | at most 1500 ps | 937.51 ps | fs | met |
+| column_write4 | at most 1500 ps | 958.28 ps | fs | met |
+| half_select | at most 0 | 0 | every corner | met |
+| half_select4 | at most 0 | 0 | every corner | met |
+| bitline_swing_all (stretch) | at least 150 mV | 1340.3 mV | sf | met |
+
+The figures of wakel_column16 at each corner are given in the following table, the lower and the higher of its two reads and its two writes.
+
+| Corner | t150 (ps) | Swing (mV) | Data lines (mV) | Recovery (mV) | Write (ps) | Shortest pulse (ps) |
+|---|---|---|---|---|---|---|
+| tt | 33.8, 46.6 | 1542.4, 1787.8 | 1550.0, 1785.1 | 2.8 | 423.0, 489.2 | 453.1, 515.6 |
+| ss | 58.2, 83.7 | 1368.3, 1590.4 | 1374.4, 1579.3 | 13.2 | 811.1, 927.8 | 843.8, 953.1 |
+| ff | 22.3, 30.2 | 1700.4, 1964.2 | 1707.2, 1963.4 | 0.8 | 263.6, 308.0 | 281.3, 328.1 |
+| sf | 32.5, 44.0 | 1340.3, 1615.6 | 1339.5, 1614.6 | 19.1 | 346.3, 404.9 | 375.0, 437.5 |
+| fs | 56.3, 82.8 | 1414.6, 1582.2 | 1421.7, 1574.2 | 3.0 | 825.6, 937.5 | 843.8, 953.1 |
+
+wakel_column16_mux4 is read at ss only, where its rows hold, and there its t150 is 47.6 and 59.3 ps, its swing 1534.4 and 1560.3 mV, its data lines 1519.2 and 1549.1 mV and its recovery 24.9 mV.
+Its writes at each corner are given in the following table.
+
+| Corner | Write (ps) | Shortest pulse (ps) |
+|---|---|---|
+| tt | 437.2, 497.4 | 468.8, 515.6 |
+| ss | 837.5, 941.2 | 859.4, 968.8 |
+| ff | 272.0, 313.2 | 296.9, 328.1 |
+| sf | 358.7, 409.4 | 390.6, 437.5 |
+| fs | 852.6, 958.3 | 875.0, 984.4 |
+
+The bit lines are close to the rails 1.5 ns after the word line, so the swing rows hold with a wide margin, and t150 is the figure that the control's sense delay must cover.
+The first read, of column 0, is the slower at every corner.
+It differs from the second in its column, its bit line and its data, and which of these makes the difference has not been measured.
+After the 1 ns precharge every bit line and data line lies within 25 mV of VDD.
+
+The write is slowest at ss and fs, where the slow nfets of the driver, the mux and the access device must overpower the pull-up, and the write of 0 takes 44 to 117 ps longer than the write of 1.
+The write driver pulls only one data line to ground, while the other data line and its bit line float at the precharge level, so the cell being written also discharges that side through its own access device until it flips.
+The shortest pulse that writes lies 15 to 33 ps above the write time, within two steps of its search, and it is greatest at fs with the 4:1 mux, 984.4 ps.
+It sets the control's write window in stage 3.
+
+### 2.10 Second Method
+
+The bit-line bench is checked by a hand calculation in `make crosscheck` (benches/compare_bitline.tcl), as Wakel Architecture, section 6, asks.
+On the header and the extracted wakel_column16 of the same run at ss, a deck (benches/bitline_cap.sp) measures the capacitance of BL0 and of DL by the charge that a 150 mV step draws with every word line low and SEL0 high, and the read current of the far cell with both lines at VDD less 75 mV and its word line high.
+Because the selected mux joins DL to the bit line during a read, the time to 150 mV is taken as I t / C with both capacitances, and it must lie within 25 % of the bench's t150.
+
+In run S2-2X the bit line carries 19.72 fF and the data line 13.36 fF, the read current is 64.0 uA, and I t / C gives 77.54 ps against 83.66 ps in the bench, a ratio of 1.079.
+
+### 2.11 Faults
+
+Two faults are planted in copies of the project by the column sign-off, and the results of run S2-2 are given in the following table.
 
 | Fault | Change | Expected to fail | Result |
 |---|---|---|---|
-| short_bitline_precharge | a via from the BL met2 line of wakel_precharge down to its VPWR rail | lvs | caught: BL and VPWR shorted in wakel_precharge, and BL0 shorted to BL1 and VPWR in both stacks |
+| short_bitline_precharge | a via from the BL met2 line of wakel_precharge down to its VPWR rail | lvs | caught: BL and VPWR shorted in wakel_precharge, and the bit lines shorted to VPWR in both stacks and both columns |
+| halve_write_driver_column | the write driver's series nfets halved from 0.84 to 0.42 um, in generator and schematic alike | spec:column_write | caught: no write within the 2 ns pulse at ss and fs, so write_ps prints its lower bound of 2000 ps |
 
-The halved write driver of the column is planted with the column write bench in stage 2, part 2.
+With the halved driver the writes take 1131.9 and 1362.0 ps at tt, 615.5 and 766.7 ps at ff and 702.9 and 961.5 ps at sf, all under the row's 1500 ps.
+At ss and fs the halved driver no longer overpowers the pull-up through the mux at all, so the fault is caught there, and at those corners the full driver has less than a factor of two of strength to spare.
 
 ## 3. Runs
 
@@ -450,6 +566,9 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S2-1C | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 57c258f | passed: 340 unit cases, both sign-offs SIGNOFF OPEN, tap check passed, every second method within its limit, the listed margin miss |
 | S2-1W | the ramp deck of benches/sense.sp, as the offset comparison writes it, run by hand with ngspice without mismatch, rising and falling, with TAIL printed | e832e03 | both ramps change between 4.2 and 5.2 mV; TAIL 1.35 V before SAE in the first cycle and 1.09 V in later ones |
 | S2-1M | `taskset -c 2-7 tclsh benches/mc.tcl -j 6`, the command of `make mc` on six cores | e832e03 | no sample of the 15,531 runs failed; every sample meets every row, and 500 sense samples make no error |
+| S2-2 | `taskset -c 0,1 signoff run signoff/wakel_column.toml` | d9f1727 | SIGNOFF PASS in 489 s; every row of both columns met, both faults caught |
+| S2-2W | working runs: ngspice by hand on the bit-line and write decks that signoff sim wrote at ss, with the largest time step changed (bit-line 5, 10 and 20 ps, write 10 and 20 ps) and on the 4:1 bit-line deck with the default solver against KLU; the resistance from each rail port to its nodes solved from the extracted columns before and after the rails were joined in metal | the layouts of fc3d28d and the benches of d9f1727, before KLU | t150 0.35 % apart at 10 ps against 5 ps, write figures 0.1 % apart at 20 ps against 10 ps; KLU 45 s against 654 s for the 4:1 deck, traces within 10 nV; VGND to the periphery's sources 307 ohm against 16 kohm |
+| S2-2X | `taskset -c 2,3 tclsh benches/compare_bitline.tcl` | b040ed7 | t150 within 7.9 % of I t / C |
 
 ## 4. Budget
 
@@ -461,4 +580,6 @@ In run S1-3 the DRC, LVS, extraction and LEF checks of all five cells, the tile 
 
 The sign-off of stage 2, part 1, with the seven periphery cells, the sense bench at 40 mismatch samples and five corners and one fault, took 92 s of wall time on 2 cores in run S2-1, of which the sense bench took 84 s and the DRC, LVS, extraction and LEF checks 11 s.
 The whole of .ci/run, now with both sign-offs and the offset comparison, took 641 s on 2 cores on a clean clone at commit 57c258f with an empty HOME (run S2-1C).
-The extracted columns of stage 2, part 2 will add their bit-line and write benches to this time.
+The sign-off of stage 2, part 2, with both columns, their bit-line benches at ss (and the 2:1 one at every corner for the stretch row), their write benches at every corner and the two faults, took 489 s of wall time on 2 cores in run S2-2.
+Of this the benches took 354 s and the faults 135 s, most of it the halved driver's write bench at five corners.
+Each run of the extracted columns uses the KLU solver, without which the 4:1 column's runs took 9 to 11 minutes each (run S2-2W).
