@@ -12,7 +12,7 @@ On a fresh machine with the tools below, two commands build and test the library
     make test
 
 `make` builds every layout, netlist and view under build/.
-`make test` runs the unit tests of the project's own scripts, then `signoff run` on signoff/wakel_bitcell.toml (the bitcell and its tile) and signoff/wakel_column.toml (the column periphery), then the project's own checks (tap distance, tap-strip ports, margin agreement) and the second-method comparisons, and prints the open items of signoff/pending.
+`make test` runs the unit tests of the project's own scripts, then `signoff run` on signoff/wakel_bitcell.toml (the bitcell and its tile) and signoff/wakel_column.toml (the column periphery and the 16-row columns), then the project's own checks (tap distance, tap-strip ports, probe labels of the columns, margin agreement) and the second-method comparisons, and prints the open items of signoff/pending.
 `make mc` (the 500-sample Monte Carlo), `make study` (the bitcell sizing study), `make trends` (the trends against the reference paper) and `make crossings` (the crossing corners) run outside CI and write docs/mc.md, docs/cell_study.md, docs/trends.md and docs/crossings.md.
 `make pictures` draws the layout pictures of the datasheet into docs/.
 .ci/run installs the Debian packages that are missing and calls `make test` with an empty HOME.

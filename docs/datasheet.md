@@ -582,4 +582,4 @@ The sign-off of stage 2, part 1, with the seven periphery cells, the sense bench
 The whole of .ci/run, now with both sign-offs and the offset comparison, took 641 s on 2 cores on a clean clone at commit 57c258f with an empty HOME (run S2-1C).
 The sign-off of stage 2, part 2, with both columns, their bit-line benches at ss (and the 2:1 one at every corner for the stretch row), their write benches at every corner and the two faults, took 489 s of wall time on 2 cores in run S2-2.
 Of this the benches took 354 s and the faults 135 s, most of it the halved driver's write bench at five corners.
-Each run of the extracted columns uses the KLU solver, without which the 4:1 column's runs took 9 to 11 minutes each (run S2-2W).
+Each run of the extracted columns uses the KLU solver, without which the 4:1 column's runs took 9 to 11 minutes each in a first attempt at run S2-2 on a machine shared with other runs.
