@@ -348,6 +348,17 @@ proc differential {columns true complement data} {
     return [lmap h $high l $low {expr {$h - $l}}]
 }
 
+# Column, data, start and end of each access of a kind, from the cycle times
+proc accesses {plan cycles kind} {
+    set result {}
+    foreach cycle [dict get $plan cycles] start [lrange $cycles 0 end-1] end [lrange $cycles 1 end] {
+        if {[dict get $cycle kind] eq $kind} {
+            lappend result [dict get $cycle column] [dict get $cycle data] $start $end
+        }
+    }
+    return $result
+}
+
 # Swing of the bit lines and the data lines at senseDelay after the word
 # line's 50 % point, and the time to threshold on the bit lines, for each
 # read of the plan
@@ -355,10 +366,7 @@ proc readFigures {plan columns cycles supply} {
     global senseDelay threshold
     set times [trace $columns time]
     set result {}
-    foreach cycle [dict get $plan cycles] start [lrange $cycles 0 end-1] end [lrange $cycles 1 end] {
-        if {[dict get $cycle kind] ne "read"} continue
-        set column [dict get $cycle column]
-        set data [dict get $cycle data]
+    foreach {column data start end} [accesses $plan $cycles read] {
         set rise [wordLineRise $columns $start $end $supply]
         set at [expr {$rise + $senseDelay}]
         if {$at >= $end} {
@@ -399,10 +407,7 @@ proc writeTimes {plan columns cycles supply} {
     global farRow
     set times [trace $columns time]
     set result {}
-    foreach cycle [dict get $plan cycles] start [lrange $cycles 0 end-1] end [lrange $cycles 1 end] {
-        if {[dict get $cycle kind] ne "write"} continue
-        set column [dict get $cycle column]
-        set data [dict get $cycle data]
+    foreach {column data start end} [accesses $plan $cycles write] {
         set rise [wordLineRise $columns $start $end $supply]
         set we [crossing $times [trace $columns v(we)] [expr {$supply / 2}] 1 $start]
         if {$we eq "" || abs($we - $rise) > 1e-12} {

@@ -18,17 +18,8 @@ set supply 1.62
 # Helpers
 # ------------------------------------------------------------------------------
 
-proc casePath {name} {
-    global cases
-    return [file join $cases $name]
-}
-
 proc expectError {name script pattern} {
     uplevel 1 [list expectRaise $name $script $pattern]
-}
-
-proc near {got want tolerance} {
-    return [expr {[string is double -strict $got] && abs($got - $want) <= $tolerance}]
 }
 
 proc expectNear {name script want tolerance} {
@@ -57,19 +48,6 @@ proc traces {stop shapes} {
         dict set columns $name $values
     }
     return $columns
-}
-
-proc piecewise {corners time} {
-    lassign [lindex $corners 0] lastTime lastLevel
-    if {$time <= $lastTime} { return $lastLevel }
-    foreach corner [lrange $corners 1 end] {
-        lassign $corner cornerTime cornerLevel
-        if {$time <= $cornerTime} {
-            return [expr {$lastLevel + ($cornerLevel - $lastLevel) * ($time - $lastTime) / ($cornerTime - $lastTime)}]
-        }
-        lassign $corner lastTime lastLevel
-    }
-    return $lastLevel
 }
 
 # States of every cell of a plan's check, with Q - QB of split volts for a

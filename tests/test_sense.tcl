@@ -24,17 +24,8 @@ set bracket [expr {320.0 / 1024}]
 # Helpers
 # ------------------------------------------------------------------------------
 
-proc casePath {name} {
-    global cases
-    return [file join $cases $name]
-}
-
 proc expectError {name script pattern} {
     uplevel 1 [list expectRaise $name $script $pattern]
-}
-
-proc near {got want tolerance} {
-    return [expr {[string is double -strict $got] && abs($got - $want) <= $tolerance}]
 }
 
 # Runs benches/sense.tcl as signoff would, on a stand-in netlist and the

@@ -20,20 +20,6 @@ set supply 1.62
 set step   10e-12
 set stop   4000e-12
 
-# piecewise-linear level at time from {time level} corners
-proc level {corners time} {
-    lassign [lindex $corners 0] lastTime lastLevel
-    if {$time <= $lastTime} { return $lastLevel }
-    foreach corner [lrange $corners 1 end] {
-        lassign $corner cornerTime cornerLevel
-        if {$time <= $cornerTime} {
-            return [expr {$lastLevel + ($cornerLevel - $lastLevel) * ($time - $lastTime) / ($cornerTime - $lastTime)}]
-        }
-        lassign $corner lastTime lastLevel
-    }
-    return $lastLevel
-}
-
 # Two write cycles from 0 and 2000 ps. The word line and write enable rise
 # from 100 to 150 ps of each, and the far cell of column 0 follows flips.
 proc writeRun {name flips} {
@@ -59,7 +45,7 @@ proc writeRun {name flips} {
         set time [expr {$index * $step}]
         set row [list [format %.6e $time]]
         foreach probe [probeNames $plan] {
-            lappend row [format %.6e [level [dict get $shapes $probe] $time]]
+            lappend row [format %.6e [piecewise [dict get $shapes $probe] $time]]
         }
         append text "[join $row]\n"
     }
