@@ -52,15 +52,29 @@ proc listText {items} {
 
 # Corners, benches and rows of a sign-off configuration and the files it
 # includes, each a list of entries. The files are read line by line, which is
-# enough for their flat tables; inline tables and lists are kept as text, and
-# a line of any other form stops the reader.
+# enough for their flat tables. Inline tables and lists are kept as text, a
+# list that runs over several lines is joined first, and a line of any other
+# form stops the reader.
 proc readConfig {path} {
     set config [dict create corner {} bench {} spec {}]
     set table ""
     set entry {}
+    set open ""
     foreach line [concat [split [readText $path] \n] {{[end]}}] {
         set line [string trim [regsub {\s#.*$|^#.*$} $line ""]]
+        if {$open ne ""} {
+            if {$line eq "\[end\]"} {
+                error "$path ends inside the list '$open'"
+            }
+            set line "$open $line"
+            set open ""
+        }
         if {$line eq ""} continue
+        if {[regexp {^\w+\s*=\s*\[} $line] && [regexp -all {\[} $line] > [regexp -all {\]} $line]} {
+            set open $line
+            continue
+        }
+
         if {[regexp {^\[\[?\s*([^]\s]+)\s*\]\]?$} $line -> next]} {
             if {$table in {corner bench spec}} {
                 dict lappend config $table $entry

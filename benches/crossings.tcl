@@ -43,57 +43,6 @@ set blocks {
 # Configuration
 # ------------------------------------------------------------------------------
 
-# readConfig of benches/common.tcl, with a list that runs over several lines
-# joined into one. The column's configuration lists its cells that way, and
-# the shared reader stops at the second line.
-proc readBlockConfig {path} {
-    set config [dict create corner {} bench {} spec {}]
-    set table ""
-    set entry {}
-    set open ""
-    foreach line [concat [split [readText $path] \n] {{[end]}}] {
-        set line [string trim [regsub {\s#.*$|^#.*$} $line ""]]
-        if {$open ne ""} {
-            if {$line eq "\[end\]"} {
-                error "$path ends inside the list '$open'"
-            }
-            set line "$open $line"
-            set open ""
-        }
-        if {$line eq ""} continue
-        if {[regexp {^\w+\s*=\s*\[} $line] && [regexp -all {\[} $line] > [regexp -all {\]} $line]} {
-            set open $line
-            continue
-        }
-
-        if {[regexp {^\[\[?\s*([^]\s]+)\s*\]\]?$} $line -> next]} {
-            if {$table in {corner bench spec}} {
-                dict lappend config $table $entry
-            }
-            set table $next
-            set entry {}
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            error "$path holds '$line', which the reader cannot parse"
-        }
-        if {$table eq "" && $key eq "include"} {
-            foreach {- included} [regexp -all -inline {"([^"]*)"} $value] {
-                set inner [readBlockConfig $included]
-                foreach name {corner bench spec} {
-                    dict set config $name [concat [dict get $config $name] [dict get $inner $name]]
-                }
-            }
-            continue
-        }
-        if {[regexp {^"(.*)"$} $value -> text]} {
-            set value $text
-        }
-        dict set entry $key $value
-    }
-    return $config
-}
-
 # A row to run, with its bench and its figure's name in the bench's output
 proc findRow {config name} {
     set found {}
@@ -617,7 +566,7 @@ proc main {arguments} {
     foreach block $chosen {
         set entry [dict get $blocks $block]
         if {[catch {
-            set config [readBlockConfig [dict get $entry config]]
+            set config [readConfig [dict get $entry config]]
             set rows [lmap name [dict get $entry rows] {findRow $config $name}]
             set worst [readWorst {*}[lrange [dict get $entry worst] 0 1]]
             foreach name [dict get $entry rows] {

@@ -9,8 +9,8 @@ source tests/common.tcl
 
 source benches/crossings.tcl
 set cases  tests/cases/crossings
-set config [readBlockConfig signoff/crossings.toml]
-set column [readBlockConfig signoff/crossings_column.toml]
+set config [readConfig signoff/crossings.toml]
+set column [readConfig signoff/crossings_column.toml]
 set folder build/tests/crossings
 set failed 0
 
@@ -216,13 +216,13 @@ expectRaise worst_no_section {readWorst $cases/datasheet.md "2.8 Sign-off Figure
 # ------------------------------------------------------------------------------
 
 expectReturn config_rows {llength [dict get $config spec]} 8
-expectRaise garbled_config {readBlockConfig $cases/garbled_config.toml} "which the reader cannot parse"
-expectRaise missing_config {readBlockConfig $cases/absent.toml} "absent.toml is missing"
+expectRaise garbled_config {readConfig $cases/garbled_config.toml} "which the reader cannot parse"
+expectRaise missing_config {readConfig $cases/absent.toml} "absent.toml is missing"
 
 expectReturn column_rows {llength [dict get $column spec]} 12
 expectReturn column_corners {lmap corner [dict get $column corner] {dict get $corner name}} {tt ss ff sf fs ss_cold ff_hot}
-expectReturn split_list {dict get [lindex [dict get [readBlockConfig $cases/split_list.toml] bench] 0] cell} \
+expectReturn split_list {dict get [lindex [dict get [readConfig $cases/split_list.toml] bench] 0] cell} \
     {["wakel_column16", "wakel_column16_mux4"]}
-expectRaise unclosed_list {readBlockConfig $cases/unclosed_list.toml} "unclosed_list.toml ends inside the list 'cell "
+expectRaise unclosed_list {readConfig $cases/unclosed_list.toml} "unclosed_list.toml ends inside the list 'cell "
 
 exit [expr {$failed > 0}]

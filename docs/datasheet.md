@@ -518,6 +518,10 @@ The first read, of column 0, is the slower at every corner.
 It differs from the second in its column, its bit line and its data, and which of these makes the difference has not been measured.
 After the 1 ns precharge every bit line and data line lies within 25 mV of VDD.
 
+At the crossing corners of run S2-2K (ss at -40 C with the kit's resistors and capacitors low, and ff at 125 C and 1.62 V with them high) every row of wakel_column16 is met, with a least swing of 1352.4 mV, a least data-line swing of 1350.9 mV and a greatest write time of 658.87 ps (Wakel Crossing Corners, section 3).
+The extracted column holds no resistor or capacitor device of the kit, so each figure there equals that of the locked corner at the same temperature and supply.
+The data-line swing at ss and -40 C lies 23.5 mV under the least of run S2-2, which holds ss at 125 C only.
+
 The write is slowest at ss and fs, where the slow nfets of the driver, the mux and the access device must overpower the pull-up, and the write of 0 takes 44 to 117 ps longer than the write of 1.
 The write driver pulls only one data line to ground, while the other data line and its bit line float at the precharge level, so the cell being written also discharges that side through its own access device until it flips.
 The shortest pulse that writes lies 15 to 33 ps above the write time, within two steps of its search, and it is greatest at fs with the 4:1 mux, 984.4 ps.
@@ -569,6 +573,7 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S2-2 | `taskset -c 0,1 signoff run signoff/wakel_column.toml` | d9f1727 | SIGNOFF PASS in 489 s; every row of both columns met, both faults caught |
 | S2-2W | working runs: ngspice by hand on the bit-line and write decks that signoff sim wrote at ss, with the largest time step changed (bit-line 5, 10 and 20 ps, write 10 and 20 ps) and on the 4:1 bit-line deck with the default solver against KLU; the resistance from each rail port to its nodes solved from the extracted columns before and after the rails were joined in metal | the layouts of fc3d28d and the benches of d9f1727, before KLU | t150 0.35 % apart at 10 ps against 5 ps, write figures 0.1 % apart at 20 ps against 10 ps; KLU 45 s against 654 s for the 4:1 deck, traces within 10 nV; VGND to the periphery's sources 307 ohm against 16 kohm |
 | S2-2X | `taskset -c 2,3 tclsh benches/compare_bitline.tcl` | b040ed7 | t150 within 7.9 % of I t / C |
+| S2-2K | `taskset -c 6,7 tclsh benches/crossings.tcl -j 2`, the command of `make crossings` | 42a64fa | every row of both blocks met at both crossing corners |
 
 ## 4. Budget
 
