@@ -574,6 +574,7 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S2-2W | working runs: ngspice by hand on the bit-line and write decks that signoff sim wrote at ss, with the largest time step changed (bit-line 5, 10 and 20 ps, write 10 and 20 ps) and on the 4:1 bit-line deck with the default solver against KLU; the resistance from each rail port to its nodes solved from the extracted columns before and after the rails were joined in metal | the layouts of fc3d28d and the benches of d9f1727, before KLU | t150 0.35 % apart at 10 ps against 5 ps, write figures 0.1 % apart at 20 ps against 10 ps; KLU 45 s against 654 s for the 4:1 deck, traces within 10 nV; VGND to the periphery's sources 307 ohm against 16 kohm |
 | S2-2X | `taskset -c 2,3 tclsh benches/compare_bitline.tcl` | b040ed7 | t150 within 7.9 % of I t / C |
 | S2-2K | `taskset -c 6,7 tclsh benches/crossings.tcl -j 2`, the command of `make crossings` | 42a64fa | every row of both blocks met at both crossing corners |
+| S2-2C | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 42a64fa | passed: 512 unit cases, bitcell sign-off SIGNOFF OPEN, column sign-off SIGNOFF PASS, every own check and second method within its limit, the listed margin miss |
 
 ## 4. Budget
 
@@ -588,3 +589,4 @@ The whole of .ci/run, now with both sign-offs and the offset comparison, took 64
 The sign-off of stage 2, part 2, with both columns, their bit-line benches at ss (and the 2:1 one at every corner for the stretch row), their write benches at every corner and the two faults, took 489 s of wall time on 2 cores in run S2-2.
 Of this the benches took 354 s and the faults 135 s, most of it the halved driver's write bench at five corners.
 Each run of the extracted columns uses the KLU solver, without which the 4:1 column's runs took 9 to 11 minutes each in a first attempt at run S2-2 on a machine shared with other runs.
+The whole of .ci/run, with both sign-offs, the probe-label check and the bit-line comparison, took 1005 s on 2 cores on a clean clone at commit 42a64fa with an empty HOME (run S2-2C).
