@@ -25,7 +25,7 @@ The findings and their answers are listed in the following table.
 | DR-16 | The 4:1 column and several printed figures gate nothing | the rows bitline4_swing, column_write4, half_select, half_select4 and pattern4, on wakel_column_mux4 and wakel_periphery4 | stage 2 answered: bitline4_swing, sense_input_swing4, column_write4, half_select and half_select4 are met on the extracted 16-row columns in run S2-2; pattern4 remains for stage 3 |
 | DR-17 | The write window set at ss misses the column's hard corner, fs | the column's min_pulse_ps and t150 at all five corners in stage 2, part 2, and the control-and-column bench of stage 3 | stage 2 answered: run S2-2 prints min_pulse_ps at all five corners for both columns (greatest 984.4 ps, at fs through the 4:1 mux) and t150 at all five corners for the 2:1 column (greatest 83.7 ps, at ss), each read after a write; the control-and-column bench remains for stage 3 |
 | DR-18 | A layout fault voids benches that probe nets inside subcells | every probed net labelled in the top cell of the assembled columns, with a unit test of the benches' probes, in stage 2, part 2 | answered: both columns label the bit lines, the data lines and every cell's Q and QB in their top cells; checks/probe_labels.tcl, run in `make test` and tested in tests/test_probe_labels.tcl, fails on any net that a column bench names without such a label; in run S2-2 halve_write_driver_column ends in a catch, not in a voided run |
-| DR-19 | CI runs past 60 minutes with the 64x4 tile and the timing checks | the 2-core CI time recorded at each landing | stage 2 answered: the column sign-off took 92 s in run S2-1 and 489 s in run S2-2 on 2 cores; the tiles remain for stage 3 |
+| DR-19 | CI runs past 60 minutes with the 64x4 tile and the timing checks | the 2-core CI time recorded at each landing | stage 2 answered: the column sign-off took 92 s in run S2-1 and 489 s in run S2-2 on 2 cores, and the whole of .ci/run 1005 s in run S2-2C; the tiles remain for stage 3 |
 | DR-20 | The drawn cell keeps no second state at 0.45 V at ss, -40 C | the sizing study (`make study`, Wakel Bitcell Sizing Study), the drv and drv_mc rows of `signoff run signoff/wakel_bitcell.toml` | answered: with pfet_01v8 pull-ups of W 0.42 um and L 0.23 um the worst DRV is 325.4 mV (fs, 125 C) and the worst mismatch sample 237.5 mV (tt, 125 C) in run S1-2, with hold, read, write and area still met; the hvt cell fails drv in run S1-2S |
 | DR-21 | The default gmin hides the second state at -40 C | benches/compare_drv.tcl compares benches/drv.sp with benches/drv_gmin.sp; tests/test_drv.tcl runs the search on behavioural cells, one of which keeps a single state below a set supply | answered: in working runs while the bench was written, gmin 1e-15 gave 89.5 mV at tt, -40 C where 1e-18 gives 39.8 mV, so the bench uses 1e-18, and 1e-21 moves the DRV by at most 0.39 mV in run S1-2X; the jumps came from reltol, because 1e-5, 1e-4 and 3e-4 each left unconverged sweeps at -40 C on the extracted cell while the default 1e-3 did not, so the bench keeps the default and counts a sweep with a rising QB or an even count of crossings as lost |
 
