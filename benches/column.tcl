@@ -240,7 +240,8 @@ proc readRecords {path} {
             if {[dict exists $result $kind]} {
                 error "$path gives its $kind twice"
             }
-            dict set result $kind [numbers $path $line [expr {[llength $fields] - 1}]]
+            set count [expr {$kind eq "search" ? 2 : [llength $fields] - 1}]
+            dict set result $kind [numbers $path $line $count]
         } elseif {$kind eq "trial"} {
             dict lappend result trials [numbers $path $line 4]
         }

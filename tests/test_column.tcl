@@ -145,6 +145,7 @@ expectError records_spice_error {readRecords [casePath spice_error.txt]} {out of
 expectError records_no_cycles {readRecords [casePath no_cycles.txt]} {gives no cycle times}
 expectError records_state_twice {readRecords [casePath state_twice.txt]} {final state of q15_0 twice}
 expectError records_short_trial {readRecords [casePath short_trial.txt]} {where 4 numbers were expected}
+expectError records_long_search {readRecords [casePath long_search.txt]} {where 2 numbers were expected}
 expectError records_missing {readRecords [casePath absent.txt]} {is missing}
 
 # ------------------------------------------------------------------------------
