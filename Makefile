@@ -109,7 +109,7 @@ views: layout
 # Tests
 # ------------------------------------------------------------------------------
 
-test: all unit signoff checks crosscheck pending
+test: all unit signoff checks crosscheck
 
 unit:
 	tclsh tests/run_tests.tcl
@@ -184,9 +184,9 @@ crossings: all
 # Layout pictures of the datasheet
 # ------------------------------------------------------------------------------
 
-pictures: docs/wakel_bitcell.png docs/wakel_array4x4.png docs/wakel_periphery.png
+pictures: doc/wakel_bitcell.png doc/wakel_array4x4.png doc/wakel_periphery.png
 
-docs/%.png: build/layout/%.gds layout/wakel_picture.py
+doc/%.png: build/layout/%.gds layout/wakel_picture.py
 	$(PYTHON) layout/wakel_picture.py $< $@
 
 pending:

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] variants.tcl]
 
 set script      benches/cell_study.tcl
 set usage       "usage: tclsh $script ?-j N? ?--out FILE? ?candidates...?"
-set document    docs/cell_study.md
+set document    doc/cell_study.md
 set study       build/study
 set jobs        3
 set reference   standard_l23

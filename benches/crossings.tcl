@@ -9,7 +9,7 @@ set usage "usage: tclsh benches/crossings.tcl ?-j J? ?blocks...?"
 
 set root     [file normalize [file join [file dirname [info script]] ..]]
 set script   benches/crossings.tcl
-set document docs/crossings.md
+set document doc/crossings.md
 set folder   build/signoff
 set jobs     2
 
@@ -22,7 +22,7 @@ set blocks {
     wakel_bitcell {
         config    signoff/crossings.toml
         rows      {hold_snm read_snm write_margin drv}
-        worst     {docs/datasheet.md "1.6 Sign-off Figures" S1-2}
+        worst     {doc/datasheet.md "1.6 Sign-off Figures" S1-2}
         crossings {
             ss_cold {locked ss  temperatures {-40}  supplies {1.62 1.8 1.98}}
             ff_hot  {locked ff  temperatures {125}  supplies {1.62}}
@@ -31,7 +31,7 @@ set blocks {
     wakel_column {
         config    signoff/crossings_column.toml
         rows      {bitline_swing_all sense_input_swing column_write half_select}
-        worst     {docs/datasheet.md "2.9 Sign-off Figures" S2-2}
+        worst     {doc/datasheet.md "2.9 Sign-off Figures" S2-2}
         crossings {
             ss_cold {locked ss  temperatures {-40}  supplies {1.62}}
             ff_hot  {locked ff  temperatures {125}  supplies {1.62}}

@@ -10,7 +10,7 @@ set usage "usage: tclsh benches/mc.tcl ?--samples N? ?-j J? ?benches...?"
 set script          benches/mc.tcl
 set config          signoff/wakel_bitcell.toml
 set benchConfigs    {sense signoff/wakel_column.toml}
-set document        docs/mc.md
+set document        doc/mc.md
 set samples         500
 set jobs            2
 set fewestSamples   2

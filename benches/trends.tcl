@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] variants.tcl]
 
 set script        benches/trends.tcl
 set usage         "usage: tclsh $script ?-j N? ?--out FILE? ?variants...?"
-set document      docs/trends.md
+set document      doc/trends.md
 set study         build/trends
 set jobs          4
 set grid          0.005

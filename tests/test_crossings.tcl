@@ -215,7 +215,7 @@ expectRaise worst_no_section {readWorst $cases/datasheet.md "2.8 Sign-off Figure
 # Configuration reader
 # ------------------------------------------------------------------------------
 
-expectReturn config_rows {llength [dict get $config spec]} 8
+expectReturn config_rows {llength [dict get $config spec]} 9
 expectRaise garbled_config {readConfig $cases/garbled_config.toml} "which the reader cannot parse"
 expectRaise missing_config {readConfig $cases/absent.toml} "absent.toml is missing"
 

@@ -12,10 +12,11 @@ On a fresh machine with the tools below, two commands build and test the library
     make test
 
 `make` builds every layout, netlist and view under build/.
-`make test` runs the unit tests of the project's own scripts, then `signoff run` on signoff/wakel_bitcell.toml (the bitcell and its tile) and signoff/wakel_column.toml (the column periphery and the 16-row columns), then the project's own checks (tap distance, tap-strip ports, probe labels of the columns, margin agreement) and the second-method comparisons, and prints the open items of signoff/pending.
-`make mc` (the 500-sample Monte Carlo), `make study` (the bitcell sizing study), `make trends` (the trends against the reference paper) and `make crossings` (the crossing corners) run outside CI and write docs/mc.md, docs/cell_study.md, docs/trends.md and docs/crossings.md.
-`make pictures` draws the layout pictures of the datasheet into docs/.
-.ci/run installs the Debian packages that are missing and calls `make test` with an empty HOME.
+`make test` runs the unit tests of the project's own scripts, then `signoff run` on signoff/wakel_bitcell.toml (the bitcell and its tile) and signoff/wakel_column.toml (the column periphery and the 16-row columns), then the project's own checks (tap distance, tap-strip ports, probe labels of the columns, margin agreement) and the second-method comparisons.
+`make pending` prints the open items of signoff/pending.
+`make mc` (the 500-sample Monte Carlo), `make study` (the bitcell sizing study), `make trends` (the trends against the reference paper) and `make crossings` (the crossing corners) run outside CI and write doc/mc.md, doc/cell_study.md, doc/trends.md and doc/crossings.md.
+`make pictures` draws the layout pictures of the datasheet into doc/.
+.ci/run installs the Debian packages that are missing, calls `make test` with an empty HOME and prints the open items at the end.
 
 ## Tools
 
@@ -47,6 +48,20 @@ The folders are laid out as the following table shows.
 | checks/ | the project's own checks |
 | signoff/ | sign-off configurations, the locked limits files and the open items |
 | views/ | committed LEF views and the site definition |
-| docs/ | datasheet, review table and reports |
-| doc/ | cases of the second review of the plan |
+| doc/ | the datasheet (doc/datasheet.md) with its layout pictures, the review table (doc/design_review.rst) and the reports of the runs outside CI |
 | tests/ | unit tests, test cases and planted-fault patches |
+
+## Cells
+
+Each cell's schematic is xschem/CELL.sch, with its symbol beside it, and its generator, benches and datasheet section are given in the following table.
+
+| Cell | Generator | Benches | Datasheet (doc/datasheet.md) |
+|---|---|---|---|
+| wakel_pair, wakel_access | layout/wakel_cell.tcl | through the bitcell | 1.1 |
+| wakel_bitcell | layout/wakel_cell.tcl | benches/hold.sp, read.sp, write.sp, write_slow.sp, drv.sp, leakage.sp | 1.1 to 1.10 |
+| wakel_tapstrip | layout/wakel_cell.tcl | checks/tapstrip_ports.tcl | 1.11 |
+| wakel_array4x4 | layout/wakel_tile.tcl | checks/tap_distance.py | 1.11 |
+| wakel_precharge, wakel_column_mux2, wakel_column_mux4, wakel_write_driver | layout/wakel_column.tcl | through the columns | 2.1 to 2.5 |
+| wakel_sense_amp | layout/wakel_column.tcl | benches/sense.tcl with benches/sense.sp | 2.6 |
+| wakel_periphery, wakel_periphery4 | layout/wakel_column.tcl | through the columns | 2.1, 2.3 |
+| wakel_column16, wakel_column16_mux4 | layout/wakel_tile.tcl | benches/column.tcl with benches/bitline.sp and benches/colwrite.sp | 2.7 to 2.11 |

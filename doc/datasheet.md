@@ -128,6 +128,10 @@ The rows of the specification are given in the following table, each with its wo
 | bitcell_area | at most 8 um^2 | 5.978 um^2 | bounding box | met |
 | bitcell_area_small (stretch) | at most 6 um^2 | 5.978 um^2 | bounding box | met |
 | read_snm_3sigma (stretch) | at least 100 mV | 217.1 mV | tt, 125 C, 1.62 V, 40 samples | met |
+| read_snm_mismatch | at least 150 mV, every sample | 170.3 mV | sf, 125 C, 1.62 V, 40 samples | met in run S2-R |
+
+The project row read_snm_mismatch judges the read SNM of 40 mismatch samples where the locked read row is least, at sf and 125 C, at 1.62 and 1.98 V, because the locked row judges no mismatch there and a 256-bit tile holds cells near three sigma (design review DR-28).
+In run S2-R the least sample reads 170.3 mV at 1.62 V (seed 4) and 177.3 mV at 1.98 V (seed 18).
 
 The least value of each figure at each process corner, over the nine supply and temperature conditions, and the greatest DRV over the three temperatures, are given in the following table.
 
@@ -200,18 +204,20 @@ Each kind of figure that the sign-off does not re-simulate is compared once with
 
 ### 1.10 Faults
 
-Four faults are planted in copies of the project by the sign-off, and the results of run S1-3 are given in the following table.
+Five fault entries are planted in copies of the project by the sign-off, and the results of run S1-3 (run S2-R for widen_access_mismatch) are given in the following table.
 
 | Fault | Change | Expected to fail | Result |
 |---|---|---|---|
 | cut_poly_diffusion | poly-to-diffusion spacing of the generator set to 0.050 um, under the 0.075 um rule | drc | caught, 64 poly.4 errors in wakel_array4x4 |
 | widen_access | access width set to the pull-down width, 0.64 um, in generator and schematic | read_snm | not caught, worst read SNM 151.1 mV at sf, 125 C, 1.98 V |
+| widen_access_mismatch | the same patch as widen_access | read_snm_mismatch | caught in run S2-R, least sample 64.2 mV at sf, 125 C, 1.98 V (seed 18), 53 of 80 samples under 150 mV |
 | remove_tap | the tap strip at the right end of wakel_array4x4 left out | the tap-distance check | caught, substrate diffusion 9.940 um and n-well diffusion 9.511 um from a tap |
 | tie_substrate_to_vgnd | the substrate tie of every tap strip joined to its VGND rail in met1 (design review DR-2) | lvs of wakel_array4x4 | caught, VGND and VNB shorted |
 
 With the access device as wide as the pull-down (CR = 1.0), the worst read SNM falls from 237.5 mV to 151.1 mV but stays 1.1 mV above the row.
 The trend study places the cell ratio at which the read row fails near 0.97 (section 1.12), so no access device as wide as the pull-down can fail it.
 The fault therefore stays open as wakel_bitcell:faults:widen_access (design review DR-14), and the cell is not resized to make the fault visible.
+The same patch in a second entry fails the project row read_snm_mismatch, where mismatch at the read row's least condition takes the widened cell far under the limit.
 
 ### 1.11 Tile and Tap Rule
 
@@ -575,6 +581,7 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S2-2X | `taskset -c 2,3 tclsh benches/compare_bitline.tcl` | b040ed7 | t150 within 7.9 % of I t / C |
 | S2-2K | `taskset -c 6,7 tclsh benches/crossings.tcl -j 2`, the command of `make crossings` | 42a64fa | every row of both blocks met at both crossing corners |
 | S2-2C | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 42a64fa | passed: 512 unit cases, bitcell sign-off SIGNOFF OPEN, column sign-off SIGNOFF PASS, every own check and second method within its limit, the listed margin miss |
+| S2-R | `taskset -c 0,1 signoff run signoff/wakel_bitcell.toml` | 30fe59c | SIGNOFF OPEN in 518 s, open only through pending rows; read_snm_mismatch met; widen_access_mismatch caught, widen_access on the locked row still listed |
 
 ## 4. Budget
 
@@ -590,3 +597,6 @@ The sign-off of stage 2, part 2, with both columns, their bit-line benches at ss
 Of this the benches took 354 s and the faults 135 s, most of it the halved driver's write bench at five corners.
 Each run of the extracted columns uses the KLU solver, without which the 4:1 column's runs took 9 to 11 minutes each in a first attempt at run S2-2 on a machine shared with other runs.
 The whole of .ci/run, with both sign-offs, the probe-label check and the bit-line comparison, took 1005 s on 2 cores on a clean clone at commit 42a64fa with an empty HOME (run S2-2C).
+
+The project row read_snm_mismatch adds 80 runs of the read bench to the bitcell sign-off, and its fault entry another 80 on the widened cell.
+In run S2-R the bitcell sign-off took 518 s on 2 cores, of which the rows took 426 s and the five fault entries 91 s, against 405 s in run S1-3.
