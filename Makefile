@@ -15,7 +15,7 @@ STACKS   := wakel_periphery wakel_periphery4
 COLUMNS  := wakel_column16 wakel_column16_mux4
 CONFIGS  := signoff/wakel_bitcell.toml signoff/wakel_column.toml
 
-BUILDER  := layout/wakel_build.tcl layout/wakel_draw.tcl
+BUILDER  := layout/wakel_build.tcl layout/wakel_draw.tcl layout/wakel_parts.tcl
 
 BUILT    := $(CELLS) $(TILES) $(COLUMN) $(STACKS) $(COLUMNS)
 LAYOUTS  := $(BUILT:%=build/layout/%.gds)

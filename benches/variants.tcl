@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] common.tcl]
 set config       signoff/wakel_bitcell.toml
 set limits       signoff/wakel_bitcell.limits.toml
 set generator    layout/wakel_build.tcl
-set layoutSources {layout/wakel_draw.tcl layout/wakel_cell.tcl}
+set layoutSources {layout/wakel_draw.tcl layout/wakel_parts.tcl layout/wakel_cell.tcl}
 set cells        {wakel_pair wakel_access wakel_bitcell wakel_tapstrip}
 set matched      {wakel_pair wakel_access wakel_bitcell}
 

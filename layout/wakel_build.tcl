@@ -36,6 +36,7 @@ if {[catch {
         error "$name is a cell of the $family family, but its generator $generator is missing"
     }
     source [file join $folder wakel_draw.tcl]
+    source [file join $folder wakel_parts.tcl]
     source $generator
     build_$family $name
 } problem]} {

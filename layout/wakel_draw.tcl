@@ -215,6 +215,20 @@ proc wakel::port_patch {name layer x y half_width half_height order use directio
     port class $direction
 }
 
+# a net name on a small patch of its own layer, without a port
+proc wakel::probe_patch {name layer x y} {
+    variable unit
+    set mark [half $unit(licon)]
+    box values [expr {$x - $mark}] [expr {$y - $mark}] [expr {$x + $mark}] [expr {$y + $mark}]
+    paint $layer
+    label $name c $layer
+}
+
+proc wakel::paint_rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------

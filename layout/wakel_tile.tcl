@@ -176,14 +176,6 @@ proc draw_column {columns rows periphery} {
     return $layout
 }
 
-# a net name on a small patch of its own layer, without a port
-proc probe_patch {name layer x y} {
-    set mark [wakel::half $wakel::unit(licon)]
-    box values [expr {$x - $mark}] [expr {$y - $mark}] [expr {$x + $mark}] [expr {$y + $mark}]
-    paint $layer
-    label $name c $layer
-}
-
 # The periphery's ports keep the stack's own labels. The array's pull-down
 # rails become VGNDV, and its substrate straps are labelled VGND, because the
 # substrate is the periphery's ground.
@@ -226,11 +218,11 @@ proc label_column {columns rows periphery layout} {
 
     # Probes: bit lines, data lines and every storage node, named as in the
     # schematic. Row 0 is the row next to the periphery.
-    foreach probe $probes { probe_patch {*}$probe }
+    foreach probe $probes { wakel::probe_patch {*}$probe }
 
     # data lines on the write driver, which sits at the stack's origin
     foreach name {DL DLB} {
-        probe_patch $name {*}[column::placed_label wakel_write_driver $name $x0 0 0 0]
+        wakel::probe_patch $name {*}[column::placed_label wakel_write_driver $name $x0 0 0 0]
     }
 
     for {set row 0} {$row < $rows} {incr row} {
@@ -239,7 +231,7 @@ proc label_column {columns rows periphery layout} {
             foreach node {Q QB} {
                 lassign [column::placed_label wakel_bitcell $node $x $y [expr {$column % 2}] [expr {$row % 2}]] \
                     layer x_node y_node
-                probe_patch ${node}${row}_$column $layer $x_node $y_node
+                wakel::probe_patch ${node}${row}_$column $layer $x_node $y_node
             }
         }
     }
@@ -248,24 +240,6 @@ proc label_column {columns rows periphery layout} {
 # ------------------------------------------------------------------------------
 # Column power
 # ------------------------------------------------------------------------------
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# via1 and via2 stacked on (x, y), with met1 and met2 pads long in x. The
-# met1 pad keeps the via's end overlap where the via reaches past a rail.
-proc via_stack {x y} {
-    set v1 [wakel::half $wakel::unit(via1)]
-    set v2 [wakel::half [column::u [column::r via2]]]
-    set end [expr {$v1 + $wakel::unit(via1_end)}]
-    set pad [expr {$v2 + [column::u [column::r via2_end]]}]
-    paint_rect m1 [expr {$x - $end}] [expr {$y - $v1}] [expr {$x + $end}] [expr {$y + $v1}]
-    paint_rect m2 [expr {$x - $pad}] [expr {$y - $v2}] [expr {$x + $pad}] [expr {$y + $v2}]
-    paint_rect via1 [expr {$x - $v1}] [expr {$y - $v1}] [expr {$x + $v1}] [expr {$y + $v1}]
-    paint_rect via2 [expr {$x - $v2}] [expr {$y - $v2}] [expr {$x + $v2}] [expr {$y + $v2}]
-}
 
 # The periphery's VPWR and VGND rails, as {y1 y2} from the bottom up, read
 # from its labels
@@ -304,13 +278,13 @@ proc join_periphery_rails {periphery layout} {
         set x_vpwr [expr {$strip + $strip_w - $edge - $v}]
         foreach name {VPWR VGND} x [list $x_vpwr $x_vgnd] {
             foreach span [dict get $rails $name] y $vias($name) {
-                paint_rect m1 $strip [lindex $span 0] [expr {$strip + $strip_w}] [lindex $span 1]
-                paint_rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+                wakel::paint_rect m1 $strip [lindex $span 0] [expr {$strip + $strip_w}] [lindex $span 1]
+                wakel::paint_rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
             }
         }
-        paint_rect m2 [expr {$x_vgnd - $v}] 0 [expr {$x_vgnd + $v}] $base
-        paint_rect m2 [expr {$x_vpwr - $v}] [expr {[lindex $vias(VPWR) 0] - $lowest}] \
-                      [expr {$x_vpwr + $v}] [expr {[lindex $vias(VPWR) end] + $lowest}]
+        wakel::paint_rect m2 [expr {$x_vgnd - $v}] 0 [expr {$x_vgnd + $v}] $base
+        wakel::paint_rect m2 [expr {$x_vpwr - $v}] [expr {[lindex $vias(VPWR) 0] - $lowest}] \
+                             [expr {$x_vpwr + $v}] [expr {[lindex $vias(VPWR) end] + $lowest}]
     }
 }
 
@@ -318,7 +292,7 @@ proc join_periphery_rails {periphery layout} {
 proc array_straps {layout} {
     global column_straps
     lassign $layout width top strips column_x cell_w
-    set offset [column::u $column_straps(offset)]
+    set offset [parts::u $column_straps(offset)]
     return [list [expr {[lindex $column_x 0] + $offset}] [expr {[lindex $column_x end] + $cell_w - $offset}]]
 }
 
@@ -329,12 +303,12 @@ proc join_array_rails {periphery rows layout} {
     global column_straps
     upvar #0 wakel::at at
     lassign $layout width top strips column_x cell_w strip_w base
-    set half [wakel::half [column::u $column_straps(width)]]
+    set half [wakel::half [parts::u $column_straps(width)]]
 
     # Stacks on the half rails at the array's edges sit half a met3 line in
     # from the edge. Their via1 reaches past the rail into met1 that the row
     # leaves free there.
-    set inset [wakel::half [column::u [column::r met3_line]]]
+    set inset [wakel::half [parts::u [parts::r met3_line]]]
     set stacks(VPWR) [list [wakel::mid {*}[lindex [dict get [periphery_rails $periphery] VPWR] end]]]
     set stacks(VGNDV) {}
     for {set edge 0} {$edge <= $rows} {incr edge} {
@@ -345,10 +319,10 @@ proc join_array_rails {periphery rows layout} {
     }
 
     foreach name {VPWR VGNDV} x [array_straps $layout] {
-        foreach y $stacks($name) { via_stack $x $y }
+        foreach y $stacks($name) { parts::via_stack $x $y }
         set low [expr {[lindex $stacks($name) 0] - $inset}]
         set high [expr {[lindex $stacks($name) end] + $inset}]
-        paint_rect m3 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        wakel::paint_rect m3 [expr {$x - $half}] $low [expr {$x + $half}] $high
     }
 }
 
