@@ -582,6 +582,8 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S2-2K | `taskset -c 6,7 tclsh benches/crossings.tcl -j 2`, the command of `make crossings` | 42a64fa | every row of both blocks met at both crossing corners |
 | S2-2C | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 42a64fa | passed: 512 unit cases, bitcell sign-off SIGNOFF OPEN, column sign-off SIGNOFF PASS, every own check and second method within its limit, the listed margin miss |
 | S2-R | `taskset -c 0,1 signoff run signoff/wakel_bitcell.toml` | 30fe59c | SIGNOFF OPEN in 518 s, open only through pending rows; read_snm_mismatch met; widen_access_mismatch caught, widen_access on the locked row still listed |
+| S2-RB | `make layout` at 30fe59c and at 06f717e, the commit that moved the general drawing procedures into layout/wakel_parts.tcl, compared by a KLayout XOR of every layer and label and a text comparison of every .mag and LEF | 06f717e | all 14 cells: XOR of zero shapes, LEF identical, .mag identical but for its timestamp lines; each of the six fault patches builds the same 14 cells on both commits |
+| S2-RC | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 06f717e | passed in 1125 s: 513 unit cases, bitcell sign-off SIGNOFF OPEN, column sign-off SIGNOFF PASS, every own check and second method within its limit, the listed margin miss |
 
 ## 4. Budget
 
@@ -600,3 +602,4 @@ The whole of .ci/run, with both sign-offs, the probe-label check and the bit-lin
 
 The project row read_snm_mismatch adds 80 runs of the read bench to the bitcell sign-off, and its fault entry another 80 on the widened cell.
 In run S2-R the bitcell sign-off took 518 s on 2 cores, of which the rows took 426 s and the five fault entries 91 s, against 405 s in run S1-3.
+The whole of .ci/run took 1125 s on 2 cores on a clean clone at commit 06f717e with an empty HOME (run S2-RC).
