@@ -106,28 +106,6 @@ proc storage {row column} {
 # Column instance
 # ------------------------------------------------------------------------------
 
-# Ports of the column's subcircuit, from its .subckt line and continuations
-proc subcircuitPorts {text cell} {
-    set lines [split $text \n]
-    set found {}
-    for {set index 0} {$index < [llength $lines]} {incr index} {
-        if {![regexp -nocase "^\\.subckt\\s+$cell\\s" [lindex $lines $index]]} continue
-        if {$found ne ""} {
-            error "the netlist defines $cell twice"
-        }
-        set header [lindex $lines $index]
-        while {[regexp {^\+(.*)$} [lindex $lines [expr {$index + 1}]] -> more]} {
-            append header " $more"
-            incr index
-        }
-        set found [lrange [words $header] 2 end]
-    }
-    if {$found eq ""} {
-        error "the netlist holds no .subckt $cell"
-    }
-    return $found
-}
-
 # The bench net of each port. Only the far row's word line and the selects
 # of columns a and b are driven, and every other word line and select is
 # held low.
@@ -286,48 +264,6 @@ proc checkStates {plan states supply} {
 # ------------------------------------------------------------------------------
 # Traces
 # ------------------------------------------------------------------------------
-
-# First time at or after from where the trace crosses level in the given
-# direction (1 rising, -1 falling), interpolated; "" when it never does
-proc crossing {times values level direction from} {
-    set previousTime ""
-    foreach time $times value $values {
-        if {$time >= $from && $previousTime ne ""} {
-            set before [expr {($previousValue - $level) * $direction}]
-            set after [expr {($value - $level) * $direction}]
-            if {$before < 0 && $after >= 0} {
-                return [expr {$previousTime + ($time - $previousTime) * $before / ($before - $after)}]
-            }
-        }
-        set previousTime $time
-        set previousValue $value
-    }
-    return ""
-}
-
-proc valueAt {times values at} {
-    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
-        error [format "the traces end before %.1f ps" [expr {$at * 1e12}]]
-    }
-    set previousTime ""
-    foreach time $times value $values {
-        if {$time >= $at} {
-            if {$previousTime eq "" || $time == $previousTime} {
-                return $value
-            }
-            return [expr {$previousValue + ($value - $previousValue) * ($at - $previousTime) / ($time - $previousTime)}]
-        }
-        set previousTime $time
-        set previousValue $value
-    }
-}
-
-proc trace {columns name} {
-    if {![dict exists $columns $name]} {
-        error "the traces hold no $name"
-    }
-    return [dict get $columns $name]
-}
 
 # The word line's 50 % point in the cycle that starts at start
 proc wordLineRise {columns start end supply} {

@@ -284,6 +284,28 @@ proc environment {name} {
 # Netlists
 # ------------------------------------------------------------------------------
 
+# Ports of a subcircuit, from its .subckt line and continuations
+proc subcircuitPorts {text cell} {
+    set lines [split $text \n]
+    set found {}
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        if {![regexp -nocase "^\\.subckt\\s+$cell\\s" [lindex $lines $index]]} continue
+        if {$found ne ""} {
+            error "the netlist defines $cell twice"
+        }
+        set header [lindex $lines $index]
+        while {[regexp {^\+(.*)$} [lindex $lines [expr {$index + 1}]] -> more]} {
+            append header " $more"
+            incr index
+        }
+        set found [lrange [words $header] 2 end]
+    }
+    if {$found eq ""} {
+        error "the netlist holds no .subckt $cell"
+    }
+    return $found
+}
+
 # Inner nets of a cell, named as in its schematic, added to the ports of its
 # subcircuit so that a deck can drive them
 proc exposeNets {text cell nets} {

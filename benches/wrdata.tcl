@@ -86,3 +86,49 @@ proc supplyOf {path columns span} {
     }
     return $supply
 }
+
+# ------------------------------------------------------------------------------
+# Traces
+# ------------------------------------------------------------------------------
+
+# First time at or after from where the trace crosses level in the given
+# direction (1 rising, -1 falling), interpolated; "" when it never does
+proc crossing {times values level direction from} {
+    set previousTime ""
+    foreach time $times value $values {
+        if {$time >= $from && $previousTime ne ""} {
+            set before [expr {($previousValue - $level) * $direction}]
+            set after [expr {($value - $level) * $direction}]
+            if {$before < 0 && $after >= 0} {
+                return [expr {$previousTime + ($time - $previousTime) * $before / ($before - $after)}]
+            }
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    return ""
+}
+
+proc valueAt {times values at} {
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error [format "the traces end before %.1f ps" [expr {$at * 1e12}]]
+    }
+    set previousTime ""
+    foreach time $times value $values {
+        if {$time >= $at} {
+            if {$previousTime eq "" || $time == $previousTime} {
+                return $value
+            }
+            return [expr {$previousValue + ($value - $previousValue) * ($at - $previousTime) / ($time - $previousTime)}]
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+}
+
+proc trace {columns name} {
+    if {![dict exists $columns $name]} {
+        error "the traces hold no $name"
+    }
+    return [dict get $columns $name]
+}

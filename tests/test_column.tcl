@@ -32,24 +32,6 @@ proc expectNear {name script want tolerance} {
     }
 }
 
-# Traces on a 1 ps grid from 0 to stop. Each entry of shapes is a trace name
-# and a list of {time level} corners, joined by straight lines.
-proc traces {stop shapes} {
-    set times {}
-    for {set step 0} {$step <= round($stop / 1e-12)} {incr step} {
-        lappend times [expr {$step * 1e-12}]
-    }
-    set columns [dict create time $times]
-    foreach {name corners} $shapes {
-        set values {}
-        foreach time $times {
-            lappend values [expr {[piecewise $corners $time]}]
-        }
-        dict set columns $name $values
-    }
-    return $columns
-}
-
 # States of every cell of a plan's check, with Q - QB of split volts for a
 # stored 1 and -split for a stored 0
 proc states {plan check {changes {}} {split 1.62}} {

@@ -1,0 +1,64 @@
+* wakel_row_decoder driving the word lines of wakel_core16x16
+* ==============================================================================
+* decoder.sp
+* Every row address under a word-line enable pulse
+* ==============================================================================
+
+* benches/decoder.tcl puts the header and the cells ahead of this text, and
+* writes the decoder and core instances, with the starting state of every
+* cell, into decoder_dut.spice. The control variable probes in .spiceinit
+* names the traces to save.
+
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
+
+* One cycle a row address: the address changes at the start of the cycle,
+* WLEN rises tsetup later and stays high for twlen, and the word line has
+* trecover to fall before the next address arrives. ADDR1 is the least
+* significant bit, so the addresses count up from 0 to 15, one a cycle.
+.param tedge    = 50p
+.param tsetup   = 300p
+.param twlen    = 1.2n
+.param trecover = 500p
+.param tstep    = 10p
+.param tcycle   = {tsetup + twlen + trecover}
+.param a0       = 200p
+.param tend     = {a0 + 16 * tcycle + 100p}
+
+.csparam tstep  = {tstep}
+.csparam tend   = {tend}
+.csparam a0     = {a0}
+.csparam tcycle = {tcycle}
+
+* ------------------------------------------------------------------------------
+* Controls
+* ------------------------------------------------------------------------------
+
+VPWR  vpwr  0 {vdd}
+VWLEN wlen  0 PULSE(0 {vdd} {a0 + tsetup} {tedge} {tedge} {twlen - tedge} {tcycle})
+VA1   addr1 0 PULSE(0 {vdd} {a0 + tcycle}     {tedge} {tedge} {tcycle - tedge}     {2 * tcycle})
+VA2   addr2 0 PULSE(0 {vdd} {a0 + 2 * tcycle} {tedge} {tedge} {2 * tcycle - tedge} {4 * tcycle})
+VA3   addr3 0 PULSE(0 {vdd} {a0 + 4 * tcycle} {tedge} {tedge} {4 * tcycle - tedge} {8 * tcycle})
+VA4   addr4 0 PULSE(0 {vdd} {a0 + 8 * tcycle} {tedge} {tedge} {8 * tcycle - tedge} {16 * tcycle})
+
+* ------------------------------------------------------------------------------
+* Decoder and core
+* ------------------------------------------------------------------------------
+
+.include decoder_dut.spice
+
+.options klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+tran $&tstep $&tend 0 $&tstep
+echo "cycles $&a0 $&tcycle $&tend"
+wrdata decoder.dat $probes
+echo "done"
+quit 0
+.endc
+
+.end

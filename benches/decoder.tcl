@@ -1,0 +1,383 @@
+# ==============================================================================
+# decoder.tcl
+# Row decoder bench on the word lines of the core
+# ==============================================================================
+
+source [file join [file dirname [info script]] wrdata.tcl]
+
+set usage "usage: tclsh benches/decoder.tcl"
+
+set benchDir [file dirname [file normalize [info script]]]
+
+set decoder wakel_row_decoder
+set core    wakel_core16x16
+set rows    16
+set columns 16
+
+# A word line other than the addressed one may not pass lowFraction of the
+# supply in a cycle, and the addressed one must reach highFraction
+set lowFraction  0.1
+set highFraction 0.9
+
+# A cell holds data while |Q - QB| is at least this fraction of vdd
+set holdFraction 0.5
+
+# The supply may not move along the traces by more than this, in V
+set supplyLimit 1e-6
+
+# ------------------------------------------------------------------------------
+# Core netlist
+# ------------------------------------------------------------------------------
+
+# Lines of a subcircuit's body, continuations joined
+proc subcircuitBody {text cell} {
+    set body {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside} {
+            if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+                if {[info exists seen]} {
+                    error "the netlist defines $cell twice"
+                }
+                set seen 1
+                set inside 1
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {[regexp {^\+(.*)$} $line -> more] && [llength $body]} {
+            lset body end "[lindex $body end] [string trim $more]"
+            continue
+        }
+        lappend body $line
+    }
+    if {![info exists seen]} {
+        error "the netlist holds no .subckt $cell"
+    }
+    if {$inside} {
+        error "the netlist's .subckt $cell has no .ends"
+    }
+    return $body
+}
+
+# The far end of each word line: the gate node of the access device on the
+# last column's bit line, which lies at the core's right edge. In a netlist
+# without wire resistance the word line is one node, its port.
+proc farEnds {text} {
+    global core rows columns
+    set last [expr {$columns - 1}]
+    set ends [dict create]
+    foreach line [subcircuitBody $text $core] {
+        set fields [words $line]
+        if {![regexp -nocase {^[xm]} [lindex $fields 0]] || [llength $fields] < 6} continue
+        if {![string match -nocase *nfet_01v8 [lindex $fields 5]]} continue
+        lassign [lrange $fields 1 3] drain gate source
+        if {![regexp -nocase {^wl(\d+)(__\S*)?$} $gate -> row]} continue
+        if {![regexp -nocase "^bl${last}(__\\S*)?\$" $drain] && ![regexp -nocase "^bl${last}(__\\S*)?\$" $source]} continue
+        if {[dict exists $ends $row]} {
+            error "two access devices of row $row touch BL$last"
+        }
+        dict set ends $row [string toupper $gate]
+    }
+    if {[dict size $ends] == 0} {
+        for {set row 0} {$row < $rows} {incr row} { dict set ends $row WL$row }
+        return [list $ends 0]
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        if {![dict exists $ends $row]} {
+            error "no access device of row $row touches BL$last in the core"
+        }
+        if {[string equal -nocase [dict get $ends $row] WL$row]} {
+            error "the far end of WL$row is its port, in a core with wire resistance"
+        }
+    }
+    return [list $ends 1]
+}
+
+# Checkerboard: the cell of row r, column c holds 1 when r + c is even
+proc cellData {row column} {
+    return [expr {($row + $column) % 2 == 0}]
+}
+
+# ------------------------------------------------------------------------------
+# Instances
+# ------------------------------------------------------------------------------
+
+proc decoderNet {port} {
+    set name [string toupper $port]
+    if {[regexp {^ADDR[1-4]$} $name] || $name eq "WLEN"} { return [string tolower $name] }
+    if {[regexp {^WL(\d+)$} $name -> row]} { return wl$row }
+    switch $name {
+        VPWR { return vpwr }
+        VGND { return 0 }
+    }
+    error "the decoder has a port $port that the bench does not drive"
+}
+
+# Bit lines at the supply, the pull-down rails and the substrate at ground
+proc coreNet {port} {
+    set name [string toupper $port]
+    if {[regexp {^BLB?\d+$} $name]} { return vpwr }
+    if {[regexp {^WL(\d+)$} $name -> row]} { return wl$row }
+    switch $name {
+        VPWR  { return vpwr }
+        VPB   { return vpwr }
+        VGNDV { return 0 }
+        VNB   { return 0 }
+    }
+    error "the core has a port $port that the bench does not drive"
+}
+
+proc instanceText {decoderPorts corePorts farNodes resistive} {
+    global decoder core rows columns
+    set decoderNets [lmap port $decoderPorts {decoderNet $port}]
+    set coreNets [lmap port $corePorts {coreNet $port}]
+    foreach required {addr1 addr2 addr3 addr4 wlen vpwr} {
+        if {$required ni $decoderNets} {
+            error "$decoder has no port that the bench drives as $required"
+        }
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        if {"wl$row" ni $decoderNets || "wl$row" ni $coreNets} {
+            error "WL$row is not a port of both the decoder and the core"
+        }
+    }
+    set extra {}
+    if {$resistive} {
+        for {set row 0} {$row < $rows} {incr row} { lappend extra far$row }
+    }
+    set text "xdecoder [join $decoderNets] $decoder\n"
+    append text "xcore [join [concat $coreNets $extra]] $core\n"
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set high [expr {[cellData $row $column] ? "{vdd}" : "0"}]
+            set low [expr {[cellData $row $column] ? "0" : "{vdd}"}]
+            append text ".ic v(xcore.q${row}_$column)=$high v(xcore.qb${row}_$column)=$low\n"
+        }
+    }
+    return $text
+}
+
+# Near and far end of every word line, the enable and the storage nodes
+proc probeNames {resistive} {
+    global rows columns
+    set probes {v(vpwr) v(wlen) v(addr1) v(addr2) v(addr3) v(addr4)}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend probes v(wl$row)
+        if {$resistive} { lappend probes v(far$row) }
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend probes v(xcore.q${row}_$column) v(xcore.qb${row}_$column)
+        }
+    }
+    return $probes
+}
+
+proc farName {row resistive} {
+    return [expr {$resistive ? "v(far$row)" : "v(wl$row)"}]
+}
+
+# ------------------------------------------------------------------------------
+# Reduction
+# ------------------------------------------------------------------------------
+
+# "cycles A0 TCYCLE TEND" from the log, as the start of each cycle and the end
+proc cycleStarts {path} {
+    global rows
+    set found {}
+    foreach line [split [readLog $path] \n] {
+        if {[lindex [words $line] 0] ne "cycles"} continue
+        if {[llength $found]} {
+            error "$path gives its cycles twice"
+        }
+        set found [numbers $path $line 3]
+    }
+    if {![llength $found]} {
+        error "$path gives no cycle times"
+    }
+    lassign $found start period end
+    if {$period <= 0 || $end < $start + $rows * $period * (1 - 1e-9)} {
+        error "$path gives cycles of $period s from $start s to $end s, too short for $rows addresses"
+    }
+    set starts {}
+    for {set cycle 0} {$cycle <= $rows} {incr cycle} {
+        lappend starts [expr {$start + $cycle * $period}]
+    }
+    return $starts
+}
+
+# Greatest value of a trace within [from, to], the ends interpolated
+proc peak {times values from to} {
+    set greatest [expr {max([valueAt $times $values $from], [valueAt $times $values $to])}]
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {
+            set greatest [expr {max($greatest, $value)}]
+        }
+    }
+    return $greatest
+}
+
+# Addresses whose cycle raises another word line above lowFraction at either
+# end, or leaves its own far end under highFraction
+proc addressErrors {traces starts supply resistive} {
+    global rows lowFraction highFraction
+    set times [trace $traces time]
+    set errors {}
+    for {set address 0} {$address < $rows} {incr address} {
+        set from [lindex $starts $address]
+        set to [lindex $starts [expr {$address + 1}]]
+        set faults {}
+        for {set row 0} {$row < $rows} {incr row} {
+            set names [list v(wl$row)]
+            if {$resistive} { lappend names v(far$row) }
+            if {$row == $address} {
+                set reached [peak $times [trace $traces [farName $row $resistive]] $from $to]
+                if {$reached < $highFraction * $supply} {
+                    lappend faults [format "WL%d reaches only %.1f mV" $row [expr {1e3 * $reached}]]
+                }
+                continue
+            }
+            foreach name $names {
+                set reached [peak $times [trace $traces $name] $from $to]
+                if {$reached > $lowFraction * $supply} {
+                    lappend faults [format "%s reaches %.1f mV" $name [expr {1e3 * $reached}]]
+                }
+            }
+        }
+        if {[llength $faults]} {
+            dict set errors $address $faults
+        }
+    }
+    return $errors
+}
+
+# Delays from WLEN at 50 % to the far end at 50 %, rising and falling, and
+# the far end's 10 to 90 % rise and fall, for each address whose word line
+# swings within its cycle
+proc edgeTimes {traces starts supply resistive} {
+    global rows
+    set times [trace $traces time]
+    set enable [trace $traces v(wlen)]
+    set half [expr {$supply / 2}]
+    set low [expr {0.1 * $supply}]
+    set high [expr {0.9 * $supply}]
+    set result {}
+    for {set address 0} {$address < $rows} {incr address} {
+        set from [lindex $starts $address]
+        set to [lindex $starts [expr {$address + 1}]]
+        set far [trace $traces [farName $address $resistive]]
+        set enableRise [crossing $times $enable $half 1 $from]
+        set enableFall [crossing $times $enable $half -1 $from]
+        if {$enableRise eq "" || $enableFall eq "" || $enableFall >= $to} {
+            error [format "WLEN does not pulse in the cycle of address %d at %.1f ps" $address [expr {1e12 * $from}]]
+        }
+        set times50 {}
+        foreach {level direction after} [list $half 1 $from $low 1 $from $high 1 $from \
+                                              $half -1 $enableFall $high -1 $enableFall $low -1 $enableFall] {
+            set time [crossing $times $far $level $direction $after]
+            if {$time eq "" || $time >= $to} {
+                set times50 {}
+                break
+            }
+            lappend times50 $time
+        }
+        if {![llength $times50]} continue
+        lassign $times50 rise50 rise10 rise90 fall50 fall90 fall10
+        lappend result [dict create address $address delay [expr {$rise50 - $enableRise}] \
+            delayFall [expr {$fall50 - $enableFall}] rise [expr {$rise90 - $rise10}] fall [expr {$fall10 - $fall90}]]
+    }
+    return $result
+}
+
+# Every cell must hold its checkerboard data at the start and at the end
+proc checkCells {traces supply} {
+    global rows columns holdFraction
+    set times [trace $traces time]
+    foreach at [list [lindex $times 0] [lindex $times end]] check {start end} {
+        for {set row 0} {$row < $rows} {incr row} {
+            for {set column 0} {$column < $columns} {incr column} {
+                set split [expr {[valueAt $times [trace $traces v(xcore.q${row}_$column)] $at] \
+                               - [valueAt $times [trace $traces v(xcore.qb${row}_$column)] $at]}]
+                if {abs($split) < $holdFraction * $supply || ($split > 0) != [cellData $row $column]} {
+                    error [format "the cell of row %d, column %d has Q - QB = %.1f mV at the %s, against its data %d" \
+                        $row $column [expr {1e3 * $split}] $check [cellData $row $column]]
+                }
+            }
+        }
+    }
+}
+
+proc greatest {edges key} {
+    return [tcl::mathfunc::max {*}[lmap edge $edges {dict get $edge $key}]]
+}
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+proc main {} {
+    global benchDir spiceInit decoder core rows
+    set folder  [environment SIGNOFF_DIR]
+    set header  [file normalize [environment SIGNOFF_HEADER]]
+    set netlist [file normalize [environment SIGNOFF_NETLIST]]
+    set text [readText $netlist]
+    cd $folder
+
+    lassign [farEnds $text] farNodes resistive
+    if {$resistive} {
+        set text [exposeNets $text $core [dict values $farNodes]]
+    } else {
+        puts "note: the core has no wire resistance, so each word line's far end is its port"
+    }
+    writeText decoder_cells.spice $text
+    set decoderPorts [subcircuitPorts $text $decoder]
+    set corePorts [lrange [subcircuitPorts $text $core] 0 end-[expr {$resistive ? $rows : 0}]]
+
+    set init [string trimleft $spiceInit]
+    append init "set probes = ( [join [probeNames $resistive]] )\n"
+    writeText .spiceinit $init
+    writeText decoder_dut.spice [instanceText $decoderPorts $corePorts $farNodes $resistive]
+    writeText decoder.sp [composeDeck $benchDir/decoder.sp "* $decoder on $core" \
+        [list $header [file normalize decoder_cells.spice]] {}]
+    runSpice decoder.sp decoder.log
+    printFigures $resistive
+}
+
+# Figures of a finished run in the current folder, all found before any is
+# printed
+proc printFigures {resistive} {
+    global rows
+    set starts [cycleStarts decoder.log]
+    set traces [readCurve decoder.dat [probeNames $resistive] "transient"]
+    set supply [supplyOf decoder.dat $traces "transient"]
+    checkCells $traces $supply
+    set errors [addressErrors $traces $starts $supply $resistive]
+    set edges [edgeTimes $traces $starts $supply $resistive]
+
+    dict for {address faults} $errors {
+        puts "note: address $address: [join $faults {, }]"
+    }
+    puts "errors = [dict size $errors]"
+    if {[llength $edges] < $rows} {
+        puts "note: [expr {$rows - [llength $edges]}] addresses do not swing their word line within the cycle, so the times are of the others"
+    }
+    if {[llength $edges]} {
+        puts [format "delay_ps = %.2f" [expr {1e12 * [greatest $edges delay]}]]
+        puts [format "delay_fall_ps = %.2f" [expr {1e12 * [greatest $edges delayFall]}]]
+        puts [format "rise_ps = %.2f" [expr {1e12 * [greatest $edges rise]}]]
+        puts [format "fall_ps = %.2f" [expr {1e12 * [greatest $edges fall]}]]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv]} {
+        fail $usage
+    }
+    if {[catch main message]} {
+        fail $message
+    }
+}

@@ -1,0 +1,147 @@
+# ==============================================================================
+# test_decoder.tcl
+# Unit tests of the decoder bench's reduction
+# ==============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source tests/common.tcl
+
+source benches/decoder.tcl
+
+set cases tests/cases/decoder
+set failed 0
+set supply 1.62
+
+# Two rows and two columns keep the cases small
+set rows    2
+set columns 2
+
+proc expectNear {name script want tolerance} {
+    if {[catch {uplevel 1 $script} got]} {
+        report $name "failed: $got"
+    } elseif {![near $got $want $tolerance]} {
+        report $name "gave '$got', expected $want within $tolerance"
+    } else {
+        report $name ""
+    }
+}
+
+# Cycles of 2 ns from 0.2 ns. In each, WLEN rises from 0.5 to 0.55 ns and
+# falls from 1.7 to 1.75 ns after the cycle's start, and the addressed far
+# end rises from rise to rise + 100 ps after WLEN starts, and falls likewise.
+set starts {2e-10 2.2e-09 4.2e-09}
+
+proc cycleShapes {delays {peaks {1.62 1.62}} {strays {0 0}}} {
+    global supply
+    set enable {{0 0}}
+    set shapes {}
+    foreach start {2e-10 2.2e-09} delay $delays {
+        set on [expr {$start + 3e-10}]
+        set off [expr {$start + 1.5e-9}]
+        lappend enable [list $on 0] [list [expr {$on + 5e-11}] $supply] [list $off $supply] \
+            [list [expr {$off + 5e-11}] 0]
+    }
+    dict set shapes v(wlen) $enable
+    foreach row {0 1} start {2e-10 2.2e-09} delay $delays peak $peaks stray $strays {
+        set on [expr {$start + 3e-10 + $delay}]
+        set off [expr {$start + 1.5e-9 + $delay}]
+        set other [expr {$row == 0 ? 2.2e-09 : 2e-10}]
+        set line [list {0 0} [list $on 0] [list [expr {$on + 1e-10}] $peak] [list $off $peak] \
+            [list [expr {$off + 1e-10}] 0]]
+        if {$stray > 0} {
+            set at [expr {$other + 1e-9}]
+            set line [lsort -real -index 0 [concat $line [list [list [expr {$at - 5e-11}] 0] [list $at $stray] \
+                [list [expr {$at + 5e-11}] 0]]]]
+        }
+        dict set shapes v(wl$row) $line
+        dict set shapes v(far$row) $line
+    }
+    return [traces 4.3e-09 $shapes]
+}
+
+# ------------------------------------------------------------------------------
+# Far ends
+# ------------------------------------------------------------------------------
+
+expectReturn far_ends {farEnds [readText $cases/core_rc.spice]} {{0 WL0__LABEL3XT3 1 WL1__LABEL8XT5} 1}
+expectReturn far_ends_schematic {farEnds [readText $cases/core_schematic.spice]} {{0 WL0 1 WL1} 0}
+expectRaise far_end_missing {farEnds [readText $cases/core_missing_row.spice]} \
+    "no access device of row 1 touches BL1"
+expectRaise far_end_twice {farEnds [readText $cases/core_twice.spice]} "two access devices of row 0 touch BL1"
+expectRaise core_unclosed {farEnds [readText $cases/core_unclosed.spice]} "has no .ends"
+expectRaise core_absent {farEnds [readText $cases/core_absent.spice]} "core_absent.spice"
+
+# ------------------------------------------------------------------------------
+# Cycles
+# ------------------------------------------------------------------------------
+
+set rows 2
+expectReturn cycles {lmap time [cycleStarts $cases/log_good.txt] {format %.4g $time}} {2e-10 2.2e-09 4.2e-09}
+expectRaise cycles_twice {cycleStarts $cases/log_twice.txt} "gives its cycles twice"
+expectRaise cycles_garbled {cycleStarts $cases/log_garbled.txt} "'two' is not a finite number"
+expectRaise cycles_none {cycleStarts $cases/log_none.txt} "ends before the deck's last line"
+expectRaise cycles_short {cycleStarts $cases/log_short.txt} "too short for 2 addresses"
+
+# ------------------------------------------------------------------------------
+# Errors
+# ------------------------------------------------------------------------------
+
+expectReturn clean {addressErrors [cycleShapes {5e-11 5e-11}] $starts $supply 1} {}
+
+# 10 % of 1.62 V is 162 mV, and 90 % is 1458 mV
+expectReturn stray_under {dict keys [addressErrors [cycleShapes {5e-11 5e-11} {1.62 1.62} {0.161 0}] $starts $supply 1]} {}
+expectReturn stray_over {dict keys [addressErrors [cycleShapes {5e-11 5e-11} {1.62 1.62} {0.163 0}] $starts $supply 1]} {1}
+expectReturn stray_over_row1 {dict keys [addressErrors [cycleShapes {5e-11 5e-11} {1.62 1.62} {0 0.163}] $starts $supply 1]} {0}
+expectReturn low_over {dict keys [addressErrors [cycleShapes {5e-11 5e-11} {1.459 1.62}] $starts $supply 1]} {}
+expectReturn low_under {dict keys [addressErrors [cycleShapes {5e-11 5e-11} {1.457 1.62}] $starts $supply 1]} {0}
+
+# A word line still high when the next address arrives is a stray of that
+# cycle
+expectReturn late_fall {dict keys [addressErrors [cycleShapes {5e-10 5e-11}] $starts $supply 1]} {1}
+
+# ------------------------------------------------------------------------------
+# Times
+# ------------------------------------------------------------------------------
+
+# WLEN crosses 50 % 25 ps after it starts, the far end 50 ps after its own
+# start, so the delay is the far end's start plus 25 ps
+expectNear delay {greatest [edgeTimes [cycleShapes {5e-11 1e-10}] $starts $supply 1] delay} 1.25e-10 1e-14
+expectNear delay_swapped {greatest [edgeTimes [cycleShapes {1e-10 5e-11}] $starts $supply 1] delay} 1.25e-10 1e-14
+expectNear delay_fall {greatest [edgeTimes [cycleShapes {5e-11 1e-10}] $starts $supply 1] delayFall} 1.25e-10 1e-14
+expectNear rise {greatest [edgeTimes [cycleShapes {5e-11 1e-10}] $starts $supply 1] rise} 8e-11 1e-14
+expectNear fall {greatest [edgeTimes [cycleShapes {5e-11 1e-10}] $starts $supply 1] fall} 8e-11 1e-14
+expectReturn no_swing {llength [edgeTimes [cycleShapes {5e-11 5e-11} {1.62 0}] $starts $supply 1]} 1
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+proc cellTraces {q00 {q11 1.62}} {
+    set shapes {}
+    foreach row {0 1} {
+        foreach column {0 1} {
+            set q [expr {[cellData $row $column] ? 1.62 : 0}]
+            if {$row == 0 && $column == 0} { set q $q00 }
+            if {$row == 1 && $column == 1} { set q $q11 }
+            dict set shapes v(xcore.q${row}_$column) [list [list 0 $q] [list 1e-9 $q]]
+            dict set shapes v(xcore.qb${row}_$column) [list [list 0 [expr {1.62 - $q}]] [list 1e-9 [expr {1.62 - $q}]]]
+        }
+    }
+    return [traces 1e-9 $shapes]
+}
+
+expectReturn cells_held {checkCells [cellTraces 1.62] $supply} {}
+expectRaise cell_flipped {checkCells [cellTraces 0] $supply} "row 0, column 0 has Q - QB = -1620.0 mV"
+expectRaise cell_unresolved {checkCells [cellTraces 1.62 0.9] $supply} "row 1, column 1 has Q - QB = 180.0 mV"
+
+# ------------------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------------------
+
+set empty [file join [pwd] build/tests/decoder_empty]
+file delete -force $empty
+file mkdir $empty
+expectRaise no_log {cd $empty; try {printFigures 1} finally {cd $root}} "decoder.log"
+
+exit [expr {$failed > 0}]
