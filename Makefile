@@ -13,11 +13,12 @@ TILES    := wakel_array4x4
 COLUMN   := wakel_precharge wakel_column_mux2 wakel_column_mux4 wakel_write_driver wakel_sense_amp
 STACKS   := wakel_periphery wakel_periphery4
 COLUMNS  := wakel_column16 wakel_column16_mux4
+CORE     := wakel_core16x16
 CONFIGS  := signoff/wakel_bitcell.toml signoff/wakel_column.toml
 
 BUILDER  := layout/wakel_build.tcl layout/wakel_draw.tcl layout/wakel_parts.tcl
 
-BUILT    := $(CELLS) $(TILES) $(COLUMN) $(STACKS) $(COLUMNS)
+BUILT    := $(CELLS) $(TILES) $(COLUMN) $(STACKS) $(COLUMNS) $(CORE)
 LAYOUTS  := $(BUILT:%=build/layout/%.gds)
 NETLISTS := $(BUILT:%=build/netlist/%.spice)
 
@@ -43,10 +44,9 @@ $(CELLS:%=build/layout/%.gds): layout/wakel_cell.tcl
 
 # Tiles place the row cells' saved layouts, so they follow them. The tile
 # generator reads the periphery's labels through the column generator.
-$(TILES:%=build/layout/%.gds) $(COLUMNS:%=build/layout/%.gds): layout/wakel_cell.tcl layout/wakel_tile.tcl \
-                                                               layout/wakel_column.tcl \
-                                                               build/layout/wakel_bitcell.gds \
-                                                               build/layout/wakel_tapstrip.gds
+$(TILES:%=build/layout/%.gds) $(COLUMNS:%=build/layout/%.gds) \
+$(CORE:%=build/layout/%.gds): layout/wakel_cell.tcl layout/wakel_tile.tcl layout/wakel_column.tcl \
+                              build/layout/wakel_bitcell.gds build/layout/wakel_tapstrip.gds
 
 # The periphery takes its pitch from the built bitcell, and the stacks place
 # the built periphery cells
@@ -82,6 +82,10 @@ build/netlist/wakel_array4x4.spice: xschem/wakel_bitcell.sch xschem/wakel_bitcel
                                     xschem/wakel_tapstrip.sch xschem/wakel_tapstrip.sym \
                                     xschem/wakel_pair.sch xschem/wakel_pair.sym \
                                     xschem/wakel_access.sch xschem/wakel_access.sym
+build/netlist/wakel_core16x16.spice: xschem/wakel_bitcell.sch xschem/wakel_bitcell.sym \
+                                     xschem/wakel_tapstrip.sch xschem/wakel_tapstrip.sym \
+                                     xschem/wakel_pair.sch xschem/wakel_pair.sym \
+                                     xschem/wakel_access.sch xschem/wakel_access.sym
 build/netlist/wakel_periphery.spice: xschem/wakel_precharge.sch xschem/wakel_precharge.sym \
                                      xschem/wakel_column_mux2.sch xschem/wakel_column_mux2.sym \
                                      xschem/wakel_sense_amp.sch xschem/wakel_sense_amp.sym \
@@ -139,7 +143,7 @@ checks: signoff taps
 
 # tap rule of every layout that holds bitcells
 taps: layout
-	@status=0; for tile in $(TILES) $(COLUMNS); do \
+	@status=0; for tile in $(TILES) $(COLUMNS) $(CORE); do \
 	  echo "$$tile:"; $(PYTHON) checks/tap_distance.py build/layout/$$tile.gds || status=1; \
 	done; exit $$status
 

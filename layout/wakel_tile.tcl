@@ -15,6 +15,11 @@ array set tiles {
     wakel_array4x4  {4 4}
 }
 
+# columns and rows of each core, whose rails are joined in metal
+array set cores {
+    wakel_core16x16  {16 16}
+}
+
 # columns, rows and periphery of each column cell
 array set column_tiles {
     wakel_column16       {2 16 wakel_periphery}
@@ -86,9 +91,11 @@ proc draw_tile {columns rows {base 0}} {
     return [list $width $top $strips $column_x $cell_w $strip_w]
 }
 
-# Every port is labelled on metal in the top cell. The rails of each row are
-# separate pieces, which the level above joins.
-proc label_tile {rows layout} {
+# Every port is labelled on metal in the top cell. rails names the nets of the
+# bitcell's VPWR, VGND, VPB and VNB. Unless the caller joins them, the rails of
+# each row are separate pieces, which the level above joins. Returns the port
+# order.
+proc label_tile {rows layout {rails {VPWR VGND VPB VNB}}} {
     upvar #0 wakel::at at wakel::unit unit
     lassign $layout width top strips column_x cell_w strip_w
     set order {}
@@ -96,7 +103,7 @@ proc label_tile {rows layout} {
         lappend order BL$column BLB$column
     }
     for {set row 0} {$row < $rows} {incr row} { lappend order WL$row }
-    lappend order VPWR VGND VPB VNB
+    lappend order {*}$rails
 
     set v [wakel::half $unit(via1)]
     set mark [wakel::half $unit(licon)]
@@ -109,7 +116,8 @@ proc label_tile {rows layout} {
         wakel::port_patch BL$column  m2 $bl  $middle $v $mark $order signal inout
         wakel::port_patch BLB$column m2 $blb $middle $v $mark $order signal inout
     }
-    label_rows $rows $layout 0 $order {VPWR VGND VPB VNB}
+    label_rows $rows $layout 0 $order $rails
+    return $order
 }
 
 # Word lines, row-edge rails and body straps of the rows from base up. rails
@@ -180,7 +188,6 @@ proc draw_column {columns rows periphery} {
 # rails become VGNDV, and its substrate straps are labelled VGND, because the
 # substrate is the periphery's ground.
 proc label_column {columns rows periphery layout} {
-    upvar #0 wakel::at at
     lassign $layout width top strips column_x cell_w strip_w base
     set x0 [lindex $column_x 0]
     set order {}
@@ -225,13 +232,29 @@ proc label_column {columns rows periphery layout} {
         wakel::probe_patch $name {*}[column::placed_label wakel_write_driver $name $x0 0 0 0]
     }
 
+    label_storage $rows $layout $base
+}
+
+# Every storage node, Q<row>_<column> and QB<row>_<column>, as the schematics
+# name them
+proc label_storage {rows layout base} {
+    upvar #0 wakel::at at
+    lassign $layout width top strips column_x
+    foreach node {Q QB} {
+        foreach mirrored {0 1} {
+            foreach flipped {0 1} {
+                set marks($node,$mirrored,$flipped) \
+                    [column::placed_label wakel_bitcell $node 0 0 $mirrored $flipped]
+            }
+        }
+    }
+
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$base + $row * $at(H)}]
         foreach x $column_x column [lsearch -all $column_x *] {
             foreach node {Q QB} {
-                lassign [column::placed_label wakel_bitcell $node $x $y [expr {$column % 2}] [expr {$row % 2}]] \
-                    layer x_node y_node
-                wakel::probe_patch ${node}${row}_$column $layer $x_node $y_node
+                lassign $marks($node,[expr {$column % 2}],[expr {$row % 2}]) layer x_node y_node
+                wakel::probe_patch ${node}${row}_$column $layer [expr {$x + $x_node}] [expr {$y + $y_node}]
             }
         }
     }
@@ -296,34 +319,79 @@ proc array_straps {layout} {
     return [list [expr {[lindex $column_x 0] + $offset}] [expr {[lindex $column_x end] + $cell_w - $offset}]]
 }
 
+# y of the via stacks on the array's rails. Stacks on the half rails at the
+# array's edges sit half a met3 line in from the edge. Their via1 reaches past
+# the rail into met1 that the row leaves free there.
+proc rail_stacks {rows base} {
+    upvar #0 wakel::at at
+    set inset [wakel::half [parts::u [parts::r met3_line]]]
+    set stacks [dict create VPWR {} VGNDV {}]
+    for {set edge 0} {$edge <= $rows} {incr edge} {
+        set y [expr {$base + $edge * $at(H)}]
+        if {$edge == 0} { incr y $inset }
+        if {$edge == $rows} { incr y -$inset }
+        dict lappend stacks [expr {$edge % 2 ? "VPWR" : "VGNDV"}] $y
+    }
+    return $stacks
+}
+
+# via stacks at x, under a met3 strap from x1 to x2 over all of them
+proc rail_strap {x stacks x1 x2} {
+    set inset [wakel::half [parts::u [parts::r met3_line]]]
+    foreach y $stacks { parts::via_stack $x $y }
+    wakel::paint_rect m3 $x1 [expr {[lindex $stacks 0] - $inset}] $x2 [expr {[lindex $stacks end] + $inset}]
+}
+
 # A met3 strap over column 0 gathers the array's VPWR rails and runs down
 # over the precharge to the periphery's top VPWR rail, and one over the last
 # column gathers the VGNDV rails. Each rail it joins gets a via stack.
 proc join_array_rails {periphery rows layout} {
     global column_straps
-    upvar #0 wakel::at at
     lassign $layout width top strips column_x cell_w strip_w base
     set half [wakel::half [parts::u $column_straps(width)]]
-
-    # Stacks on the half rails at the array's edges sit half a met3 line in
-    # from the edge. Their via1 reaches past the rail into met1 that the row
-    # leaves free there.
-    set inset [wakel::half [parts::u [parts::r met3_line]]]
-    set stacks(VPWR) [list [wakel::mid {*}[lindex [dict get [periphery_rails $periphery] VPWR] end]]]
-    set stacks(VGNDV) {}
-    for {set edge 0} {$edge <= $rows} {incr edge} {
-        set y [expr {$base + $edge * $at(H)}]
-        if {$edge == 0} { incr y $inset }
-        if {$edge == $rows} { incr y -$inset }
-        lappend stacks([expr {$edge % 2 ? "VPWR" : "VGNDV"}]) $y
-    }
-
+    set stacks [rail_stacks $rows $base]
+    set rail [wakel::mid {*}[lindex [dict get [periphery_rails $periphery] VPWR] end]]
+    dict set stacks VPWR [linsert [dict get $stacks VPWR] 0 $rail]
     foreach name {VPWR VGNDV} x [array_straps $layout] {
-        foreach y $stacks($name) { parts::via_stack $x $y }
-        set low [expr {[lindex $stacks($name) 0] - $inset}]
-        set high [expr {[lindex $stacks($name) end] + $inset}]
-        wakel::paint_rect m3 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        rail_strap $x [dict get $stacks $name] [expr {$x - $half}] [expr {$x + $half}]
     }
+}
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+
+# The VPWR strap lies over column 0 as in the columns. The VGNDV strap starts
+# over the last column and is widened across the last tap strip to the right
+# edge, so that the footer, which abuts there, meets VGNDV in met3 anywhere
+# along the core's height. Neither strap comes near the left edge, where the
+# decoder meets the word lines.
+#
+# Note that the word lines, both met1 rails and the n-well bands still reach
+# both side edges through the outer tap strips, so a neighbour keeps its own
+# met1 and n-well off the shared edge except where it means to join them.
+proc join_core_rails {rows layout} {
+    global column_straps
+    lassign $layout width
+    set half [wakel::half [parts::u $column_straps(width)]]
+    set stacks [rail_stacks $rows 0]
+    lassign [array_straps $layout] x_vpwr x_vgndv
+    rail_strap $x_vpwr [dict get $stacks VPWR] [expr {$x_vpwr - $half}] [expr {$x_vpwr + $half}]
+    rail_strap $x_vgndv [dict get $stacks VGNDV] [expr {$x_vgndv - $half}] $width
+}
+
+# The pull-down rails are VGNDV, the straps carry their own VPWR and VGNDV
+# labels, and every storage node is named for the benches.
+proc label_core {rows layout} {
+    upvar #0 wakel::unit unit
+    lassign $layout width top strips column_x cell_w strip_w
+    set order [label_tile $rows $layout {VPWR VGNDV VPB VNB}]
+    set mark [wakel::half $unit(licon)]
+    set middle [wakel::half $top]
+    lassign [array_straps $layout] x_vpwr
+    wakel::port_patch VPWR m3 $x_vpwr $middle $mark $mark $order power inout
+    wakel::port_patch VGNDV m3 [expr {$width - [wakel::half $strip_w]}] $middle $mark $mark $order ground inout
+    label_storage $rows $layout 0
 }
 
 # ------------------------------------------------------------------------------
@@ -331,15 +399,19 @@ proc join_array_rails {periphery rows layout} {
 # ------------------------------------------------------------------------------
 
 proc build_tile {name} {
-    global tiles column_tiles
+    global tiles cores column_tiles
     if {[info exists tiles($name)]} {
         lassign $tiles($name) columns rows
+        set parts {wakel_bitcell wakel_tapstrip}
+    } elseif {[info exists cores($name)]} {
+        lassign $cores($name) columns rows
         set parts {wakel_bitcell wakel_tapstrip}
     } elseif {[info exists column_tiles($name)]} {
         lassign $column_tiles($name) columns rows periphery
         set parts [list wakel_bitcell wakel_tapstrip $periphery]
     } else {
-        error "WAKEL_CELL is '$name', not one of: [lsort [concat [array names tiles] [array names column_tiles]]]"
+        set known [concat [array names tiles] [array names cores] [array names column_tiles]]
+        error "WAKEL_CELL is '$name', not one of: [lsort $known]"
     }
     wakel::load_units
     wakel::plan
@@ -353,6 +425,10 @@ proc build_tile {name} {
     if {[info exists tiles($name)]} {
         set layout [draw_tile $columns $rows]
         label_tile $rows $layout
+    } elseif {[info exists cores($name)]} {
+        set layout [draw_tile $columns $rows]
+        join_core_rails $rows $layout
+        label_core $rows $layout
     } else {
         set layout [draw_column $columns $rows $periphery]
         label_column $columns $rows $periphery $layout

@@ -42,7 +42,7 @@ The folders are laid out as the following table shows.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | schematics and symbols |
+| xschem/ | schematics and symbols, and the script that writes those of wakel_core16x16 |
 | layout/ | Magic Tcl generators, one file per cell family, each run through layout/wakel_build.tcl with WAKEL_CELL naming the cell, and the drawing procedures that every family shares (wakel_draw.tcl, wakel_parts.tcl) |
 | benches/ | testbench decks and the tclsh scripts that reduce their curves |
 | checks/ | the project's own checks |
