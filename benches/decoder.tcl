@@ -86,6 +86,7 @@ proc farEnds {text} {
         for {set row 0} {$row < $rows} {incr row} { dict set ends $row WL$row }
         return [list $ends 0]
     }
+    set ordered [dict create]
     for {set row 0} {$row < $rows} {incr row} {
         if {![dict exists $ends $row]} {
             error "no access device of row $row touches BL$last in the core"
@@ -93,8 +94,9 @@ proc farEnds {text} {
         if {[string equal -nocase [dict get $ends $row] WL$row]} {
             error "the far end of WL$row is its port, in a core with wire resistance"
         }
+        dict set ordered $row [dict get $ends $row]
     }
-    return [list $ends 1]
+    return [list $ordered 1]
 }
 
 # Checkerboard: the cell of row r, column c holds 1 when r + c is even
@@ -237,7 +239,7 @@ proc addressErrors {traces starts supply resistive} {
             if {$row == $address} {
                 set reached [peak $times [trace $traces [farName $row $resistive]] $from $to]
                 if {$reached < $highFraction * $supply} {
-                    lappend faults [format "WL%d reaches only %.1f mV" $row [expr {1e3 * $reached}]]
+                    lappend faults [format "%s reaches only %.1f mV" [farName $row $resistive] [expr {1e3 * $reached}]]
                 }
                 continue
             }

@@ -12,7 +12,7 @@ Wakel Design Review Table
 
 Each finding of the design review (Design Review, sections 2 to 5) is answered by a test or a run of the project, or by the part of a stage that builds what it concerns.
 A finding is rated high where a sound design would fail sign-off or a faulty design or a false figure would pass, medium where a check, a budget or a statistic is weaker than planned without a known design passing through it, and low where a figure is misstated without changing a verdict.
-The runs are those of Wakel Datasheet, section 3.
+The runs are those of Wakel Datasheet, section 4.
 The findings, their fixes and the tests that cover them are listed in the following table.
 
 .. list-table::
@@ -77,7 +77,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - CI is budgeted on 8 cores.
      - medium
      - The budget is a count of runs times a cost measured on 2 cores, and the decks load the models as the sign-off's header does.
-     - the 2-core wall time of each stage's sign-off and of .ci/run, in Wakel Datasheet, section 4
+     - the 2-core wall time of each stage's sign-off and of .ci/run, in Wakel Datasheet, section 5
      - answered at each landing: 183 s (S1-1), 578 s (S1-2), 405 s (S1-3) and 518 s (S2-R) for the bitcell sign-off, 92 s (S2-1) and 489 s (S2-2) for the column sign-off, and 1125 s for the whole of .ci/run in run S2-RC; the stage-3 landings remain
    * - DR-10
      - The footer leakage ratio is capped by the periphery and by gmin.

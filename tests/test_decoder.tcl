@@ -7,7 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source tests/common.tcl
 
-source benches/decoder.tcl
+source benches/compare_decoder.tcl
 
 set cases tests/cases/decoder
 set failed 0
@@ -65,6 +65,7 @@ proc cycleShapes {delays {peaks {1.62 1.62}} {strays {0 0}}} {
 # ------------------------------------------------------------------------------
 
 expectReturn far_ends {farEnds [readText $cases/core_rc.spice]} {{0 WL0__LABEL3XT3 1 WL1__LABEL8XT5} 1}
+expectReturn far_ends_reversed {farEnds [readText $cases/core_reversed.spice]} {{0 WL0__LABEL3XT3 1 WL1__LABEL8XT5} 1}
 expectReturn far_ends_schematic {farEnds [readText $cases/core_schematic.spice]} {{0 WL0 1 WL1} 0}
 expectRaise far_end_missing {farEnds [readText $cases/core_missing_row.spice]} \
     "no access device of row 1 touches BL1"
@@ -143,5 +144,51 @@ set empty [file join [pwd] build/tests/decoder_empty]
 file delete -force $empty
 file mkdir $empty
 expectRaise no_log {cd $empty; try {printFigures 1} finally {cd $root}} "decoder.log"
+
+# ------------------------------------------------------------------------------
+# Elmore and driver resistance
+# ------------------------------------------------------------------------------
+
+# Ladder: 1 kohm to A (1 fF), 2 kohm on to B (2 fF), so A has 3 ps and B 7 ps
+set ladder {{S A 1000} {A B 2000}}
+expectNear elmore_near {dict get [elmore $ladder {A 1e-15 B 2e-15} S] A} 3e-12 1e-18
+expectNear elmore_far {dict get [elmore $ladder {A 1e-15 B 2e-15} S] B} 7e-12 1e-18
+expectNear elmore_swapped {dict get [elmore {{A B 2000} {S A 1000}} {B 2e-15 A 1e-15} S] B} 7e-12 1e-18
+
+# Two equal paths of 2 kohm in parallel act as 1 kohm
+expectNear elmore_mesh {dict get [elmore {{S A 2000} {S A 2000}} {A 1e-15} S] A} 1e-12 1e-18
+expectRaise elmore_floating {elmore {{S A 1000} {B C 1000}} {C 1e-15} S} "has no path to the source"
+expectRaise elmore_stray_cap {elmore $ladder {D 1e-15} S} "capacitance at D"
+expectRaise elmore_no_source {elmore {{A B 1000}} {B 1e-15} S} "no resistor reaches the source"
+
+set body [split [readText $cases/core_network.spice] \n]
+expectReturn network {
+    lassign [netNetwork $body WL0] resistors capacitance
+    list $resistors [dict map {node value} $capacitance {format %.4g $value}]
+} {{{WL0 WL0__N1 100.0} {WL0__N1 WL0__T2 200.0} {WL0__N1 WL0__T3 300.0}} {WL0__N1 1e-15 WL0__T2 3e-15}}
+expectRaise network_bridge {netNetwork $body WL1} "R9 joins WL1 to another net"
+expectRaise network_none {netNetwork $body WL2} "no wire resistance on WL2"
+expectReturn gates {gateNodes $body WL0} {WL0__T2 WL0__T3}
+
+# Pull-up: 1.8 V across the device at 0 V out, a linear 10 kohm gives 10 kohm
+set linear {}
+for {set step 0} {$step <= 36} {incr step} {
+    set out [expr {$step * 0.05}]
+    lappend linear [list $out [expr {(1.8 - $out) / 1e4}]]
+}
+expectNear resistance_up {equivalentResistance $linear 1.8 1} 1e4 1e-6
+set pulling {}
+foreach point $linear {
+    lassign $point out current
+    lappend pulling [list $out [expr {-$out / 2e4}]]
+}
+expectNear resistance_down {equivalentResistance $pulling 1.8 -1} 2e4 1e-6
+expectRaise resistance_sense {equivalentResistance $pulling 1.8 1} "the wrong way"
+expectRaise resistance_sparse {equivalentResistance [lrange $linear 0 5] 1.8 1} "too few"
+
+# A delay just past the agreement fails, one just inside passes
+expectNear agree_inside {compareDelay rising 1.29e-10 1e-10} 1.29 1e-9
+expectRaise agree_outside {compareDelay rising 1.31e-10 1e-10} "31.0 % apart"
+expectRaise agree_low {compareDelay falling 0.69e-10 1e-10} "the falling delay"
 
 exit [expr {$failed > 0}]

@@ -115,7 +115,7 @@ The leakage bench holds Q low with the word line low and both bit lines at the s
 
 ### 1.6 Sign-off Figures
 
-All figures of this section come from run S1-2 of section 2, on the extracted cell, and run S1-3 repeats every worst figure of the first table.
+All figures of this section come from run S1-2 of section 4, on the extracted cell, and run S1-3 repeats every worst figure of the first table.
 The rows of the specification are given in the following table, each with its worst condition.
 
 | Row | Limit | Worst | Condition | Status |
@@ -553,7 +553,7 @@ Two faults are planted in copies of the project by the column sign-off, and the 
 With the halved driver the writes take 1131.9 and 1362.0 ps at tt, 615.5 and 766.7 ps at ff and 702.9 and 961.5 ps at sf, all under the row's 1500 ps.
 At ss and fs the halved driver no longer overpowers the pull-up through the mux at all, so the fault is caught there, and at those corners the full driver has less than a factor of two of strength to spare.
 
-## 3. Runs
+## 4. Runs
 
 Every figure of this datasheet names one of the runs in the following table.
 Runs S1-1 and S1-1X were made on the hvt cell of stage 1, part 1, and the others on the resized cell.
@@ -585,7 +585,7 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S2-RB | `make layout` at 30fe59c and at 06f717e, the commit that moved the general drawing procedures into layout/wakel_parts.tcl, compared by a KLayout XOR of every layer and label and a text comparison of every .mag and LEF | 06f717e | all 14 cells: XOR of zero shapes, LEF identical, .mag identical but for its timestamp lines; each of the six fault patches builds the same 14 cells on both commits |
 | S2-RC | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 06f717e | passed in 1125 s: 513 unit cases, bitcell sign-off SIGNOFF OPEN, column sign-off SIGNOFF PASS, every own check and second method within its limit, the listed margin miss |
 
-## 4. Budget
+## 5. Budget
 
 The sign-off of stage 1, with extraction, the 45 conditions of each row, 360 read and 120 DRV mismatch runs, the 4x4 tile and four faults, took 405 s of wall time on 2 cores in run S1-3.
 Run S1-2 took 578 s for the same rows while it shared the machine with run S1-2M, and stage 1, part 1 took 183 s in run S1-1.
