@@ -13,11 +13,12 @@ TILES    := wakel_array4x4
 COLUMN   := wakel_precharge wakel_column_mux2 wakel_column_mux4 wakel_write_driver wakel_sense_amp
 STACKS   := wakel_periphery wakel_periphery4
 COLUMNS  := wakel_column16 wakel_column16_mux4
+ROWS     := wakel_row_decoder
 CONFIGS  := signoff/wakel_bitcell.toml signoff/wakel_column.toml
 
 BUILDER  := layout/wakel_build.tcl layout/wakel_draw.tcl layout/wakel_parts.tcl
 
-BUILT    := $(CELLS) $(TILES) $(COLUMN) $(STACKS) $(COLUMNS)
+BUILT    := $(CELLS) $(TILES) $(COLUMN) $(STACKS) $(COLUMNS) $(ROWS)
 LAYOUTS  := $(BUILT:%=build/layout/%.gds)
 NETLISTS := $(BUILT:%=build/netlist/%.spice)
 
@@ -61,6 +62,9 @@ build/layout/wakel_periphery4.gds: build/layout/wakel_column_mux4.gds
 build/layout/wakel_column16.gds: build/layout/wakel_periphery.gds
 build/layout/wakel_column16_mux4.gds: build/layout/wakel_periphery4.gds
 
+# The decoder takes its row pitch from the built bitcell
+$(ROWS:%=build/layout/%.gds): layout/wakel_cell.tcl layout/wakel_row.tcl build/layout/wakel_bitcell.gds
+
 # ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
@@ -96,6 +100,11 @@ COLUMN_PARTS := wakel_bitcell wakel_tapstrip wakel_pair wakel_access \
                 wakel_precharge wakel_sense_amp wakel_write_driver
 build/netlist/wakel_column16.spice: $(foreach part,$(COLUMN_PARTS) wakel_column_mux2,xschem/$(part).sch xschem/$(part).sym)
 build/netlist/wakel_column16_mux4.spice: $(foreach part,$(COLUMN_PARTS) wakel_column_mux4,xschem/$(part).sch xschem/$(part).sym)
+
+# The decoder's schematic is written by its script from the generator's
+# tables and committed. The netlist follows the committed schematic, and
+# xschem/wakel_row_decoder_sch.tcl is run again by hand after the tables change.
+build/netlist/wakel_row_decoder.spice: layout/wakel_row.tcl
 
 # ------------------------------------------------------------------------------
 # Views
@@ -137,10 +146,14 @@ checks: signoff taps
 	    echo "MISS checks/margins_read (listed in tests/misses)"; \
 	  fi
 
-# tap rule of every layout that holds bitcells
+# Tap rule of every layout that holds bitcells, and of the decoder, which is
+# drawn flat and so is named by its top cell
 taps: layout
 	@status=0; for tile in $(TILES) $(COLUMNS); do \
 	  echo "$$tile:"; $(PYTHON) checks/tap_distance.py build/layout/$$tile.gds || status=1; \
+	done; \
+	for block in $(ROWS); do \
+	  echo "$$block:"; $(PYTHON) checks/tap_distance.py --cell $$block build/layout/$$block.gds || status=1; \
 	done; exit $$status
 
 crosscheck: all

@@ -239,12 +239,16 @@ def coordinates(point):
     return f"({point[0]:.3f}, {point[1]:.3f})"
 
 
+# A cell drawn flat, such as the row decoder, is named as the top cell, and
+# then all of its diffusion is judged.
 def judge(layout, top, cell_name, rule):
-    cell = layout.cell(cell_name)
-    if cell is None or cell.cell_index() not in top.called_cells():
-        raise CheckError(f"the layout holds no instance of {cell_name}")
-
-    diffusion = collect(layout, top, DIFFUSION, cell)
+    if cell_name == top.name:
+        diffusion = collect(layout, top, DIFFUSION)
+    else:
+        cell = layout.cell(cell_name)
+        if cell is None or cell.cell_index() not in top.called_cells():
+            raise CheckError(f"the layout holds no instance of {cell_name}")
+        diffusion = collect(layout, top, DIFFUSION, cell)
     taps      = collect(layout, top, TAP)
     wells     = collect(layout, top, NWELL)
     if diffusion.is_empty():

@@ -19,6 +19,7 @@ array set families {
     wakel_periphery4    column
     wakel_column16      tile
     wakel_column16_mux4 tile
+    wakel_row_decoder   row
 }
 
 # The family files are sourced at global level, because the tile family keeps

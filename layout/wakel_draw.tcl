@@ -32,6 +32,7 @@ array set wakel::rule {
     poly_licon      0.05
     poly_licon_end  0.08
     licon           0.17
+    licon_space     0.17
     licon_gate      0.055
     pcon_ndiff      0.19
     pcon_pdiff      0.235

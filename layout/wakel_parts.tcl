@@ -84,8 +84,9 @@ proc parts::kinds {kind} {
 
 # Diffusion, device regions and contact cuts of one horizontal strip, from
 # its lower edge y and width w. The caller gives the contact x positions and
-# the gates as {x length}, and draws their poly and li.
-proc parts::strip {kind y w contacts gates} {
+# the gates as {x length}, and draws their poly and li. cuts stacks that many
+# cuts in each contact, centred across the strip. Returns the cuts' y.
+proc parts::strip {kind y w contacts gates {cuts 1}} {
     lassign [kinds $kind] diff device cut
     set end [expr {[r licon] / 2 + [r diff_licon]}]
     rect $diff [expr {[lindex $contacts 0] - $end}] $y [expr {[lindex $contacts end] + $end}] [expr {$y + $w}]
@@ -93,11 +94,26 @@ proc parts::strip {kind y w contacts gates} {
         lassign $gate x length
         rect $device [expr {$x - $length / 2}] $y [expr {$x + $length / 2}] [expr {$y + $w}]
     }
-    set yc [expr {$y + $w / 2}]
+    set rows [cut_rows [expr {$y + $w / 2}] $cuts]
     foreach x $contacts {
-        wakel::cut $cut [u $x] [u $yc]
+        foreach yc $rows { wakel::cut $cut [u $x] [u $yc] }
     }
+    return $rows
 }
+
+# y of count cuts centred on yc, at the least cut pitch. A centre half a
+# grid step off is moved up onto the grid.
+proc parts::cut_rows {yc count} {
+    set pitch [expr {[r licon] + [r licon_space]}]
+    set rows {}
+    for {set k 0} {$k < $count} {incr k} {
+        set y [expr {$yc + ($k - ($count - 1) / 2.0) * $pitch}]
+        lappend rows [um [expr {int(ceil([um_units $y] - 1e-6))}]]
+    }
+    return $rows
+}
+
+proc parts::um_units {um} { return [expr {$um / $wakel::rule(grid)}] }
 
 # A strip with each gate's poly across it and li on each contact
 proc parts::fets_at {kind y w contacts gates} {

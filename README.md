@@ -65,3 +65,4 @@ Each cell's schematic is xschem/CELL.sch, with its symbol beside it, and its gen
 | wakel_sense_amp | layout/wakel_column.tcl | benches/sense.tcl with benches/sense.sp | 2.6 |
 | wakel_periphery, wakel_periphery4 | layout/wakel_column.tcl | through the columns | 2.1, 2.3 |
 | wakel_column16, wakel_column16_mux4 | layout/wakel_tile.tcl | benches/column.tcl with benches/bitline.sp and benches/colwrite.sp | 2.7 to 2.11 |
+| wakel_row_decoder | layout/wakel_row.tcl, with its schematic written by xschem/wakel_row_decoder_sch.tcl | tests/test_row_decoder.tcl (logic of the tables) | not written yet |
