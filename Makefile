@@ -15,7 +15,7 @@ STACKS   := wakel_periphery wakel_periphery4
 COLUMNS  := wakel_column16 wakel_column16_mux4
 CORE     := wakel_core16x16
 ROWS     := wakel_row_decoder
-CONFIGS  := signoff/wakel_bitcell.toml signoff/wakel_column.toml
+CONFIGS  := signoff/wakel_bitcell.toml signoff/wakel_column.toml signoff/wakel_array.toml
 
 BUILDER  := layout/wakel_build.tcl layout/wakel_draw.tcl layout/wakel_parts.tcl
 

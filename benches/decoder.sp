@@ -18,10 +18,10 @@
 * trecover to fall before the next address arrives. ADDR1 is the least
 * significant bit, so the addresses count up from 0 to 15, one a cycle.
 .param tedge    = 50p
-.param tsetup   = 300p
+.param tsetup   = 400p
 .param twlen    = 1.2n
-.param trecover = 500p
-.param tstep    = 10p
+.param trecover = 800p
+.param tstep    = 100p
 .param tcycle   = {tsetup + twlen + trecover}
 .param a0       = 200p
 .param tend     = {a0 + 16 * tcycle + 100p}
@@ -54,8 +54,15 @@ VA4   addr4 0 PULSE(0 {vdd} {a0 + 8 * tcycle} {tedge} {tedge} {8 * tcycle - tedg
 set wr_singlescale
 set wr_vecnames
 
+* A run stops as soon as two word lines stand above 10 % of the supply at
+* once, which is an error in any cycle, so a faulty decoder costs a few
+* cycles instead of sixteen. The count is the bench's own observer and loads
+* no net.
+stop when v(raised) > 1.5
 tran $&tstep $&tend 0 $&tstep
+let last = time[length(time) - 1]
 echo "cycles $&a0 $&tcycle $&tend"
+echo "end $&last"
 wrdata decoder.dat $probes
 echo "done"
 quit 0

@@ -134,7 +134,7 @@ proc coreNet {port} {
 }
 
 proc instanceText {decoderPorts corePorts farNodes resistive} {
-    global decoder core rows columns
+    global decoder core rows columns lowFraction
     set decoderNets [lmap port $decoderPorts {decoderNet $port}]
     set coreNets [lmap port $corePorts {coreNet $port}]
     foreach required {addr1 addr2 addr3 addr4 wlen vpwr} {
@@ -153,6 +153,11 @@ proc instanceText {decoderPorts corePorts farNodes resistive} {
     }
     set text "xdecoder [join $decoderNets] $decoder\n"
     append text "xcore [join [concat $coreNets $extra]] $core\n"
+    set terms {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend terms "(v(wl$row) > {$lowFraction * vdd} ? 1 : 0)"
+    }
+    append text "braised raised 0 V = [join $terms { + }]\n"
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
             set high [expr {[cellData $row $column] ? "{vdd}" : "0"}]
@@ -187,29 +192,37 @@ proc farName {row resistive} {
 # Reduction
 # ------------------------------------------------------------------------------
 
-# "cycles A0 TCYCLE TEND" from the log, as the start of each cycle and the end
-proc cycleStarts {path} {
+# "cycles A0 TCYCLE TEND" and "end LAST" from the log, as the start of each
+# cycle and the end of the plan, and the time at which the run ended
+proc runTimes {path} {
     global rows
-    set found {}
+    set found [dict create]
     foreach line [split [readLog $path] \n] {
-        if {[lindex [words $line] 0] ne "cycles"} continue
-        if {[llength $found]} {
-            error "$path gives its cycles twice"
+        set kind [lindex [words $line] 0]
+        if {$kind ni {cycles end}} continue
+        if {[dict exists $found $kind]} {
+            error "$path gives its $kind twice"
         }
-        set found [numbers $path $line 3]
+        dict set found $kind [numbers $path $line [expr {$kind eq "cycles" ? 3 : 1}]]
     }
-    if {![llength $found]} {
-        error "$path gives no cycle times"
+    foreach kind {cycles end} {
+        if {![dict exists $found $kind]} {
+            error "$path gives no $kind time"
+        }
     }
-    lassign $found start period end
-    if {$period <= 0 || $end < $start + $rows * $period * (1 - 1e-9)} {
-        error "$path gives cycles of $period s from $start s to $end s, too short for $rows addresses"
+    lassign [dict get $found cycles] start period planned
+    if {$period <= 0 || $planned < $start + $rows * $period * (1 - 1e-9)} {
+        error "$path gives cycles of $period s from $start s to $planned s, too short for $rows addresses"
+    }
+    set last [dict get $found end]
+    if {$last <= $start || $last > $planned * (1 + 1e-9)} {
+        error "$path ends its run at $last s, outside its plan of $start to $planned s"
     }
     set starts {}
     for {set cycle 0} {$cycle <= $rows} {incr cycle} {
         lappend starts [expr {$start + $cycle * $period}]
     }
-    return $starts
+    return [list $starts $last]
 }
 
 # Greatest value of a trace within [from, to], the ends interpolated
@@ -224,14 +237,17 @@ proc peak {times values from to} {
 }
 
 # Addresses whose cycle raises another word line above lowFraction at either
-# end, or leaves its own far end under highFraction
+# end, or leaves its own far end under highFraction. A run that stopped early
+# is judged up to its end, and the addresses after it are not run.
 proc addressErrors {traces starts supply resistive} {
     global rows lowFraction highFraction
     set times [trace $traces time]
+    set last [lindex $times end]
     set errors {}
     for {set address 0} {$address < $rows} {incr address} {
         set from [lindex $starts $address]
-        set to [lindex $starts [expr {$address + 1}]]
+        if {$from >= $last} break
+        set to [expr {min([lindex $starts [expr {$address + 1}]], $last)}]
         set faults {}
         for {set row 0} {$row < $rows} {incr row} {
             set names [list v(wl$row)]
@@ -271,6 +287,7 @@ proc edgeTimes {traces starts supply resistive} {
     for {set address 0} {$address < $rows} {incr address} {
         set from [lindex $starts $address]
         set to [lindex $starts [expr {$address + 1}]]
+        if {$to > [lindex $times end]} break
         set far [trace $traces [farName $address $resistive]]
         set enableRise [crossing $times $enable $half 1 $from]
         set enableFall [crossing $times $enable $half -1 $from]
@@ -313,6 +330,16 @@ proc checkCells {traces supply} {
     }
 }
 
+# Word lines above lowFraction at the last point of the traces
+proc raisedAtEnd {traces supply} {
+    global rows lowFraction
+    set raised {}
+    for {set row 0} {$row < $rows} {incr row} {
+        if {[lindex [trace $traces v(wl$row)] end] > $lowFraction * $supply} { lappend raised WL$row }
+    }
+    return $raised
+}
+
 proc greatest {edges key} {
     return [tcl::mathfunc::max {*}[lmap edge $edges {dict get $edge $key}]]
 }
@@ -353,19 +380,34 @@ proc main {} {
 # printed
 proc printFigures {resistive} {
     global rows
-    set starts [cycleStarts decoder.log]
+    lassign [runTimes decoder.log] starts last
     set traces [readCurve decoder.dat [probeNames $resistive] "transient"]
     set supply [supplyOf decoder.dat $traces "transient"]
+    set times [trace $traces time]
+    if {abs([lindex $times end] - $last) > 1e-15} {
+        error "decoder.dat ends at [lindex $times end] s, where the log ends the run at $last s"
+    }
+    set stopped [expr {$last < [lindex $starts end] * (1 - 1e-9)}]
+    if {$stopped} {
+        set raised [raisedAtEnd $traces $supply]
+        if {[llength $raised] < 2} {
+            error [format "the run ends at %.1f ps, before its plan, with [llength $raised] word lines raised" [expr {1e12 * $last}]]
+        }
+    }
     checkCells $traces $supply
     set errors [addressErrors $traces $starts $supply $resistive]
     set edges [edgeTimes $traces $starts $supply $resistive]
 
+    if {$stopped} {
+        puts [format "note: the run stops at %.1f ps with %s raised together, so the addresses after it are not run and errors is a lower bound" \
+            [expr {1e12 * $last}] [join $raised " and "]]
+    }
     dict for {address faults} $errors {
         puts "note: address $address: [join $faults {, }]"
     }
     puts "errors = [dict size $errors]"
     if {[llength $edges] < $rows} {
-        puts "note: [expr {$rows - [llength $edges]}] addresses do not swing their word line within the cycle, so the times are of the others"
+        puts "note: the times are of [llength $edges] addresses, because the others do not swing their word line within the cycle or are not run"
     }
     if {[llength $edges]} {
         puts [format "delay_ps = %.2f" [expr {1e12 * [greatest $edges delay]}]]

@@ -78,11 +78,17 @@ expectRaise core_absent {farEnds [readText $cases/core_absent.spice]} "core_abse
 # ------------------------------------------------------------------------------
 
 set rows 2
-expectReturn cycles {lmap time [cycleStarts $cases/log_good.txt] {format %.4g $time}} {2e-10 2.2e-09 4.2e-09}
-expectRaise cycles_twice {cycleStarts $cases/log_twice.txt} "gives its cycles twice"
-expectRaise cycles_garbled {cycleStarts $cases/log_garbled.txt} "'two' is not a finite number"
-expectRaise cycles_none {cycleStarts $cases/log_none.txt} "ends before the deck's last line"
-expectRaise cycles_short {cycleStarts $cases/log_short.txt} "too short for 2 addresses"
+expectReturn cycles {
+    lassign [runTimes $cases/log_good.txt] starts last
+    list [lmap time $starts {format %.4g $time}] $last
+} {{2e-10 2.2e-09 4.2e-09} 4.2e-09}
+expectReturn cycles_stopped {lindex [runTimes $cases/log_stopped.txt] 1} 1.5e-09
+expectRaise cycles_twice {runTimes $cases/log_twice.txt} "gives its cycles twice"
+expectRaise cycles_garbled {runTimes $cases/log_garbled.txt} "'two' is not a finite number"
+expectRaise cycles_none {runTimes $cases/log_none.txt} "ends before the deck's last line"
+expectRaise cycles_no_end {runTimes $cases/log_no_end.txt} "gives no end time"
+expectRaise cycles_end_outside {runTimes $cases/log_end_outside.txt} "outside its plan"
+expectRaise cycles_short {runTimes $cases/log_short.txt} "too short for 2 addresses"
 
 # ------------------------------------------------------------------------------
 # Errors
@@ -96,6 +102,17 @@ expectReturn stray_over {dict keys [addressErrors [cycleShapes {5e-11 5e-11} {1.
 expectReturn stray_over_row1 {dict keys [addressErrors [cycleShapes {5e-11 5e-11} {1.62 1.62} {0 0.163}] $starts $supply 1]} {0}
 expectReturn low_over {dict keys [addressErrors [cycleShapes {5e-11 5e-11} {1.459 1.62}] $starts $supply 1]} {}
 expectReturn low_under {dict keys [addressErrors [cycleShapes {5e-11 5e-11} {1.457 1.62}] $starts $supply 1]} {0}
+
+# A run stopped in the second cycle with both word lines raised: the first
+# cycle is clean, the second is judged up to the stop
+set stopped [cycleShapes {5e-11 5e-11} {1.62 1.62} {0.9 0}]
+dict for {name values} $stopped {
+    dict set stopped $name [lrange $values 0 3200]
+}
+expectReturn stopped_errors {dict keys [addressErrors $stopped $starts $supply 1]} {1}
+expectReturn stopped_raised {raisedAtEnd $stopped $supply} {WL0 WL1}
+expectReturn stopped_times {llength [edgeTimes $stopped $starts $supply 1]} 1
+expectReturn clean_raised {raisedAtEnd [cycleShapes {5e-11 5e-11}] $supply} {}
 
 # A word line still high when the next address arrives is a stray of that
 # cycle
