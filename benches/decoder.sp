@@ -21,7 +21,7 @@
 .param tsetup   = 400p
 .param twlen    = 1.2n
 .param trecover = 800p
-.param tstep    = 100p
+.param tstep    = 20p
 .param tcycle   = {tsetup + twlen + trecover}
 .param a0       = 200p
 .param tend     = {a0 + 16 * tcycle + 100p}

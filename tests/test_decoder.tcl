@@ -73,6 +73,12 @@ expectRaise far_end_twice {farEnds [readText $cases/core_twice.spice]} "two acce
 expectRaise core_unclosed {farEnds [readText $cases/core_unclosed.spice]} "has no .ends"
 expectRaise core_absent {farEnds [readText $cases/core_absent.spice]} "core_absent.spice"
 
+# Coupling between two nets other than the word lines goes to ground at
+# both ends, and a word line keeps every capacitor it touches
+expectReturn ground_static {lrange [split [groundStatic [readText $cases/core_coupled.spice]] \n] 2 7} \
+    {{C1 WL0__n1 BL0__n2 1e-15} {C2a BL0__n2 0 2e-15} {C2b VGNDV__n3 0 2e-15} {C3 WL0__n1 WL1 3e-16} {C4a q0_0__n5 0 4e-16} {C4b VPWR 0 4e-16}}
+expectRaise ground_nothing {groundStatic [readText $cases/core_network.spice]} "holds no coupling capacitor"
+
 # ------------------------------------------------------------------------------
 # Cycles
 # ------------------------------------------------------------------------------
@@ -202,6 +208,23 @@ foreach point $linear {
 expectNear resistance_down {equivalentResistance $pulling 1.8 -1} 2e4 1e-6
 expectRaise resistance_sense {equivalentResistance $pulling 1.8 1} "the wrong way"
 expectRaise resistance_sparse {equivalentResistance [lrange $linear 0 5] 1.8 1} "too few"
+
+# W L eox / tox: 0.97 um by 0.15 um at 4.23 nm is 1.187 fF
+expectNear gate_pfet {gateCapacitance {X1 out in vpwr vpwr sky130_fd_pr__pfet_01v8 ad=0.25 w=0.97 l=0.15}} 1.1867e-15 1e-19
+expectNear gate_nfet {gateCapacitance {X2 out in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.49}} 6.1127e-16 1e-19
+expectRaise gate_unknown {gateCapacitance {X3 out in 0 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5}} "whose oxide is not known"
+expectRaise gate_no_width {gateCapacitance {X4 out in 0 0 sky130_fd_pr__nfet_01v8 ad=1 l=0.15}} "gives no w"
+
+expectReturn driver_text {lrange [driverText [split [readText $cases/decoder_driver.spice] \n] 1] 0 1} \
+    {{xdriver0 out in 0 0 sky130_fd_pr__nfet_01v8 w=0.49 l=0.15
+xdriver1 vpwr in out vpwr sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+} 2}
+expectRaise driver_stray {driverText [split [readText $cases/decoder_driver.spice] \n] 0} "reaches PA0"
+expectRaise driver_none {driverText [split [readText $cases/decoder_driver.spice] \n] 2} "no driver of WL2"
+
+expectReturn log_record {logRecord $cases/step_good.txt delays 2} {3.45e-11 2.81e-11}
+expectRaise log_record_twice {logRecord $cases/step_twice.txt delays 2} "gives its delays twice"
+expectRaise log_record_none {logRecord $cases/step_none.txt delays 2} "gives no delays"
 
 # A delay just past the agreement fails, one just inside passes
 expectNear agree_inside {compareDelay rising 1.29e-10 1e-10} 1.29 1e-9
