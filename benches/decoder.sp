@@ -13,6 +13,10 @@
 * Timing
 * ------------------------------------------------------------------------------
 
+* A largest step of 10 ps is needed for the edges: at 20 ps the far end's
+* rise and fall times read 1.7 and 2.6 % longer, and at 100 ps up to 50 %,
+* while the delays move by under 0.2 %.
+
 * One cycle a row address: the address changes at the start of the cycle,
 * WLEN rises tsetup later and stays high for twlen, and the word line has
 * trecover to fall before the next address arrives. ADDR1 is the least
@@ -21,7 +25,7 @@
 .param tsetup   = 400p
 .param twlen    = 1.2n
 .param trecover = 800p
-.param tstep    = 20p
+.param tstep    = 10p
 .param tcycle   = {tsetup + twlen + trecover}
 .param a0       = 200p
 .param tend     = {a0 + 16 * tcycle + 100p}
