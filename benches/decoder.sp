@@ -13,9 +13,9 @@
 * Timing
 * ------------------------------------------------------------------------------
 
-* A largest step of 10 ps is needed for the edges: at 20 ps the far end's
-* rise and fall times read 1.7 and 2.6 % longer, and at 100 ps up to 50 %,
-* while the delays move by under 0.2 %.
+* A largest step of 15 ps moves no figure by more than 0.6 % against 10 ps,
+* where 20 ps moves the fall time by 1.1 % and 100 ps the edges by up to
+* 50 %, with the edges read on a parabola through the points.
 
 * One cycle a row address: the address changes at the start of the cycle,
 * WLEN rises tsetup later and stays high for twlen, and the word line has
@@ -25,7 +25,7 @@
 .param tsetup   = 400p
 .param twlen    = 1.2n
 .param trecover = 800p
-.param tstep    = 10p
+.param tstep    = 15p
 .param tcycle   = {tsetup + twlen + trecover}
 .param a0       = 200p
 .param tend     = {a0 + 16 * tcycle + 100p}

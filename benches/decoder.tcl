@@ -99,10 +99,10 @@ proc farEnds {text} {
     return [list $ordered 1]
 }
 
-# Every coupling capacitor of the core between two nets other than the word
-# lines is split into one to ground at each end. The bench holds those nets
-# still, so the split changes no figure by more than 1 %, and it lets the
-# solver factor the core about seven times faster.
+# Every coupling capacitor of the core that does not join two word lines is
+# split into one to ground at each end. The bench holds every other net of
+# the core still, so the split leaves the figures as they are, and it lets
+# the solver factor the core many times faster.
 proc groundStatic {text} {
     global core
     set lines [split $text \n]
@@ -118,7 +118,7 @@ proc groundStatic {text} {
         set fields [words $line]
         if {$inside && [regexp -nocase {^c} [lindex $fields 0]] && [llength $fields] == 4} {
             lassign $fields name a b value
-            if {![regexp -nocase {^wl\d+(__|$)} $a] && ![regexp -nocase {^wl\d+(__|$)} $b]} {
+            if {![regexp -nocase {^wl\d+(__|$)} $a] || ![regexp -nocase {^wl\d+(__|$)} $b]} {
                 lappend result "${name}a $a 0 $value" "${name}b $b 0 $value"
                 incr split
                 continue
@@ -127,7 +127,7 @@ proc groundStatic {text} {
         lappend result $line
     }
     if {!$split} {
-        error "the core holds no coupling capacitor between two nets other than the word lines"
+        error "the core holds no coupling capacitor other than between word lines"
     }
     return [join $result \n]
 }
@@ -306,6 +306,47 @@ proc addressErrors {traces starts supply resistive} {
     return $errors
 }
 
+# As crossing, but on the parabola through the two points around the
+# crossing and the next one (the previous at the end of the trace), which
+# reads the rounded far end's edges closer to a finer time step than the
+# chord does
+proc smoothCrossing {times values level direction from} {
+    set count [llength $times]
+    set previousTime ""
+    for {set index 0} {$index < $count} {incr index} {
+        set time [lindex $times $index]
+        if {$time >= $from && $previousTime ne ""} {
+            set before [expr {([lindex $values [expr {$index - 1}]] - $level) * $direction}]
+            set after [expr {([lindex $values $index] - $level) * $direction}]
+            if {$before < 0 && $after >= 0} {
+                set third [expr {$index + 1 < $count ? $index + 1 : $index - 2}]
+                if {$third < 0} {
+                    return [crossing $times $values $level $direction $from]
+                }
+                set points [lsort -integer [list [expr {$index - 1}] $index $third]]
+                lassign [lmap point $points {lindex $times $point}] ta tb tc
+                lassign [lmap point $points {lindex $values $point}] va vb vc
+                set low $previousTime
+                set high $time
+                for {set step 0} {$step < 40} {incr step} {
+                    set middle [expr {($low + $high) / 2}]
+                    set value [expr {$va * ($middle - $tb) * ($middle - $tc) / (($ta - $tb) * ($ta - $tc)) \
+                                   + $vb * ($middle - $ta) * ($middle - $tc) / (($tb - $ta) * ($tb - $tc)) \
+                                   + $vc * ($middle - $ta) * ($middle - $tb) / (($tc - $ta) * ($tc - $tb))}]
+                    if {($value - $level) * $direction < 0} {
+                        set low $middle
+                    } else {
+                        set high $middle
+                    }
+                }
+                return [expr {($low + $high) / 2}]
+            }
+        }
+        set previousTime $time
+    }
+    return ""
+}
+
 # Delays from WLEN at 50 % to the far end at 50 %, rising and falling, and
 # the far end's 10 to 90 % rise and fall, for each address whose word line
 # swings within its cycle
@@ -330,7 +371,7 @@ proc edgeTimes {traces starts supply resistive} {
         set times50 {}
         foreach {level direction after} [list $half 1 $from $low 1 $from $high 1 $from \
                                               $half -1 $enableFall $high -1 $enableFall $low -1 $enableFall] {
-            set time [crossing $times $far $level $direction $after]
+            set time [smoothCrossing $times $far $level $direction $after]
             if {$time eq "" || $time >= $to} {
                 set times50 {}
                 break

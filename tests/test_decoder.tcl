@@ -73,11 +73,10 @@ expectRaise far_end_twice {farEnds [readText $cases/core_twice.spice]} "two acce
 expectRaise core_unclosed {farEnds [readText $cases/core_unclosed.spice]} "has no .ends"
 expectRaise core_absent {farEnds [readText $cases/core_absent.spice]} "core_absent.spice"
 
-# Coupling between two nets other than the word lines goes to ground at
-# both ends, and a word line keeps every capacitor it touches
-expectReturn ground_static {lrange [split [groundStatic [readText $cases/core_coupled.spice]] \n] 2 7} \
-    {{C1 WL0__n1 BL0__n2 1e-15} {C2a BL0__n2 0 2e-15} {C2b VGNDV__n3 0 2e-15} {C3 WL0__n1 WL1 3e-16} {C4a q0_0__n5 0 4e-16} {C4b VPWR 0 4e-16}}
-expectRaise ground_nothing {groundStatic [readText $cases/core_network.spice]} "holds no coupling capacitor"
+# Coupling goes to ground at both ends unless it joins two word lines
+expectReturn ground_static {lrange [split [groundStatic [readText $cases/core_coupled.spice]] \n] 2 9} \
+    {{C1a WL0__n1 0 1e-15} {C1b BL0__n2 0 1e-15} {C2a BL0__n2 0 2e-15} {C2b VGNDV__n3 0 2e-15} {C3 WL0__n1 WL1 3e-16} {C4a q0_0__n5 0 4e-16} {C4b VPWR 0 4e-16} {R1 WL0 WL0__n1 100}}
+expectRaise ground_nothing {groundStatic [readText $cases/core_wordlines.spice]} "holds no coupling capacitor other than"
 
 # ------------------------------------------------------------------------------
 # Cycles
@@ -95,6 +94,15 @@ expectRaise cycles_none {runTimes $cases/log_none.txt} "ends before the deck's l
 expectRaise cycles_no_end {runTimes $cases/log_no_end.txt} "gives no end time"
 expectRaise cycles_end_outside {runTimes $cases/log_end_outside.txt} "outside its plan"
 expectRaise cycles_short {runTimes $cases/log_short.txt} "too short for 2 addresses"
+
+# A parabola v = t^2 on a 1 s grid crosses 2 at 1.4142 s, where the chord
+# between 1 and 2 s gives 1.3333 s; on a straight line both agree
+set grid {0.0 1.0 2.0 3.0}
+expectNear smooth_parabola {smoothCrossing $grid {0.0 1.0 4.0 9.0} 2.0 1 0} 1.41421 1e-4
+expectNear smooth_line {smoothCrossing $grid {0.0 1.0 2.0 3.0} 1.5 1 0} 1.5 1e-9
+expectNear smooth_falling {smoothCrossing $grid {9.0 4.0 1.0 0.0} 2.0 -1 0} 1.58579 1e-4
+expectNear smooth_last {smoothCrossing $grid {0.0 0.0 1.0 4.0} 2.0 1 0} 2.41421 1e-4
+expectReturn smooth_never {smoothCrossing $grid {0.0 1.0 2.0 3.0} 5.0 1 0} {}
 
 # ------------------------------------------------------------------------------
 # Errors
@@ -225,6 +233,10 @@ expectRaise driver_none {driverText [split [readText $cases/decoder_driver.spice
 expectReturn log_record {logRecord $cases/step_good.txt delays 2} {3.45e-11 2.81e-11}
 expectRaise log_record_twice {logRecord $cases/step_twice.txt delays 2} "gives its delays twice"
 expectRaise log_record_none {logRecord $cases/step_none.txt delays 2} "gives no delays"
+
+# The rising step delay against the falling Elmore of run S3-1X: a swapped
+# edge should fail, but the two edges differ by only a quarter
+expectRaise agree_swapped {compareDelay rising 34.52e-12 27.93e-12} "apart"
 
 # A delay just past the agreement fails, one just inside passes
 expectNear agree_inside {compareDelay rising 1.29e-10 1e-10} 1.29 1e-9
