@@ -36,7 +36,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - high
      - Every cell has body pins VPB and VNB apart from VPWR and VGND, and the tap strip ties only the bodies.
      - LVS of every stage-1 cell with VGND and VNB, and VPWR and VPB, as distinct ports; LVS of wakel_array4x4 and the fault tie_substrate_to_vgnd; checks/tapstrip_ports.tcl; the core's and the tile's LVS in stage 3
-     - stage 1 answered: lvs of wakel_array4x4 matches 96 devices and 16 distinct ports in run S1-3, and the planted tie_substrate_to_vgnd fails it with VGND and VNB shorted; checks/tapstrip_ports.tcl finds no two tap-strip ports shorted. The core answers in stage 3, part 1, and the tile with its footer in a later part of stage 3
+     - stage 1 answered: lvs of wakel_array4x4 matches 96 devices and 16 distinct ports in run S1-3, and the planted tie_substrate_to_vgnd fails it with VGND and VNB shorted; checks/tapstrip_ports.tcl finds no two tap-strip ports shorted. Core answered: lvs of wakel_core16x16 matches 1536 devices and 52 ports with VGNDV, VPWR, VPB and VNB distinct in run S3-1C. The tile with its footer remains for a later part of stage 3
    * - DR-3
      - A sound sense amplifier can never meet its mismatch row.
      - high
@@ -78,7 +78,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - medium
      - The budget is a count of runs times a cost measured on 2 cores, and the decks load the models as the sign-off's header does.
      - the 2-core wall time of each stage's sign-off and of .ci/run, in Wakel Datasheet, section 5
-     - answered at each landing: 183 s (S1-1), 578 s (S1-2), 405 s (S1-3) and 518 s (S2-R) for the bitcell sign-off, 92 s (S2-1) and 489 s (S2-2) for the column sign-off, and 1125 s for the whole of .ci/run in run S2-RC; the stage-3 landings remain
+     - answered at each landing: 183 s (S1-1), 578 s (S1-2), 405 s (S1-3) and 518 s (S2-R) for the bitcell sign-off, 92 s (S2-1) and 489 s (S2-2) for the column sign-off, 1125 s for the whole of .ci/run in run S2-RC, and 2498 s in run S3-1C with the array sign-off of the core and the decoder (1283 s); the later stage-3 landings remain
    * - DR-10
      - The footer leakage ratio is capped by the periphery and by gmin.
      - medium
@@ -138,7 +138,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - medium
      - One extracted slice is timed on 2 cores before the tile is drawn, pattern4 runs on a trimmed 64x4 array, and the timing checks fold into the pattern transient.
      - the 2-core CI time recorded at each landing
-     - stage 2 answered: the column sign-off took 92 s in run S2-1 and 489 s in run S2-2 on 2 cores, and the whole of .ci/run 1005 s in run S2-2C and 1125 s in run S2-RC. The tiles remain for stage 3
+     - stage 2 answered: the column sign-off took 92 s in run S2-1 and 489 s in run S2-2 on 2 cores, and the whole of .ci/run 1005 s in run S2-2C, 1125 s in run S2-RC and 2498 s in run S3-1C, with the decoder bench on the whole core. The tiles remain for stage 3
    * - DR-20
      - The drawn cell keeps no second state at 0.45 V at ss, -40 C.
      - high
@@ -174,7 +174,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - high
      - Every transient and extraction is counted, the window slice is timed before the tile is drawn, and the pattern and standby transients run on a trimmed tile where the plan passes the limit.
      - the 2-core wall time of the decoder bench, of the window slice and of CI at each stage-3 landing
-     - open, answered by stage 3, part 1 (the decoder bench on the whole core) and part 3 (the window slice and the tile's planned time)
+     - decoder answered: the decoder bench on the whole extracted core took 948 s at five corners and its fault copy 307 s on 2 cores in run S3-1C, with every coupling of the core but those between word lines grounded and 15 ps steps (Wakel Datasheet, section 5). The window slice and the tile's planned time remain for stage 3, part 3
    * - DR-26
      - The Liberty cannot be rebuilt in CI, so a drifted clock-to-output passes.
      - high
@@ -186,7 +186,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - high
      - The pattern benches count as an error any word line other than the addressed one above 10 % of the supply in any cycle.
      - the pattern row at tt, ss and ff, and a unit case of the reduction with a stray word-line pulse; the decoder bench counts the same errors from ideal inputs
-     - open, answered by the decoder bench of stage 3, part 1 and the pattern bench of the tile in a later part of stage 3
+     - decoder answered: the decoder bench counts any other word line above 10 % at either end in each cycle, with ideal inputs, and decoder_row_alias, which raises two word lines for address 4, is caught in run S3-1C. The pattern bench of the tile, with the real control, remains for a later part of stage 3
    * - DR-28
      - The read row judges no mismatch at its worst condition, so the widened access device passes.
      - high

@@ -236,7 +236,7 @@ expectRaise log_record_none {logRecord $cases/step_none.txt delays 2} "gives no 
 
 # The rising step delay against the falling Elmore of run S3-1X: a swapped
 # edge should fail, but the two edges differ by only a quarter
-expectRaise agree_swapped {compareDelay rising 34.52e-12 27.93e-12} "apart"
+expectRaise agree_swapped {compareDelay rising 34.78e-12 28.13e-12} "apart"
 
 # A delay just past the agreement fails, one just inside passes
 expectNear agree_inside {compareDelay rising 1.29e-10 1e-10} 1.29 1e-9

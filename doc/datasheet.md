@@ -553,6 +553,130 @@ Two faults are planted in copies of the project by the column sign-off, and the 
 With the halved driver the writes take 1131.9 and 1362.0 ps at tt, 615.5 and 766.7 ps at ff and 702.9 and 961.5 ps at sf, all under the row's 1500 ps.
 At ss and fs the halved driver no longer overpowers the pull-up through the mux at all, so the fault is caught there, and at those corners the full driver has less than a factor of two of strength to spare.
 
+## 3. Tile
+
+### 3.1 Core
+
+wakel_core16x16 is the tile's array: 16 rows of 16 bitcells with five tap strips, one before every fourth column and one after the last, placed by the tile generator (layout/wakel_tile.tcl) with the rows flipped and the columns mirrored as in wakel_array4x4.
+It is 43.24 um wide and 39.20 um high (1695 um^2) and holds 1536 devices, and it is the one array that the decoder bench, the footer and the tile benches load.
+The word lines run in met1 across the whole width and are labelled at the left edge, where the decoder abuts, and the bit lines run in met2 from the top row to the bottom edge, where the column stacks abut.
+
+The rails are joined in metal, because the core is extracted with wire resistance.
+A met3 strap over column 0 (x 1.28 to 1.88 um) gathers every VPWR rail through a via stack at each odd row edge.
+A met3 strap over the last column and the last tap strip (x 41.36 to 43.24 um, full height) gathers every pull-down rail through a via stack at each even row edge into VGNDV, and reaches the right edge, where the footer meets it.
+The tap strips tie only the n-well and the substrate, so VGNDV, VPWR, VPB and VNB are four distinct ports (design review DR-2).
+Every storage node is labelled in the top cell as q<row>_<column> and qb<row>_<column>, so that the benches can set and check each cell.
+In run S3-1C the core passes drc, lvs (1536 devices, 52 ports), extraction with wire resistance and lef, and the tap check finds no point farther from a tap than 4.631 um in the n-well and 5.060 um in the substrate, against the rule of 5.30 um.
+
+The ports of wakel_core16x16 are given in the following table, in the order of its schematic.
+
+| Port | Layer | Description |
+|---|---|---|
+| BL0, BLB0 to BL15, BLB15 | met2 | bit lines, reaching the bottom edge |
+| WL0 to WL15 | met1 | word lines, labelled at the left edge |
+| VPWR | met1, met3 | supply of the pull-ups |
+| VGNDV | met1, met3 | pull-down rails, the later virtual ground, on the strap at the right edge |
+| VPB | met2 | n-well, on the strap of each tap strip |
+| VNB | met2 | substrate, on the strap of each tap strip |
+
+### 3.2 Row Decoder
+
+wakel_row_decoder is drawn by the row family's generator (layout/wakel_row.tcl), flat, and its schematic is written from the generator's own tables by xschem/wakel_row_decoder_sch.tcl.
+Four inverters give the complements of ADDR1 to ADDR4.
+Four NOR2 gates predecode ADDR[4:3] into the lines PB0 to PB3, and four NOR2 gates predecode ADDR[2:1], each followed by an AND with WLEN, into PA0 to PA3, so only the first group is gated by the word-line enable.
+Row r is driven by a NAND2 of PA(r mod 4) and PB(r div 4) into an inverter of six fingers, so WLr rises when WLEN is high and ADDR[4:1] equals r, with ADDR1 the least significant bit.
+
+Each output stage is one row pitch (2.45 um) high and the stages are stacked like the core's rows, row 0 upright and odd rows flipped, so the decoder abuts the core row by row.
+The predecoder, six rows of 2.235 um, sits under row 0 and is 13.41 um high, the height of the column periphery stack beside it, so the decoder is 5.80 um wide and 52.61 um high (305.14 um^2) with 328 devices.
+At the right edge only the word lines, at the bitcell's word-line band, the VPWR rails at odd row edges and the n-well reach the core, while the decoder's ground rails and every other met1 shape stop 0.14 um short, so the decoder never touches the core's VGNDV rails.
+The decoder has its own taps, with its n-well tied to VPWR and its substrate to VGND, and its rails are joined by two met2 straps.
+In run S3-1C it passes drc, lvs, extraction with wire resistance and lef, and the tap check finds 5.171 um in the n-well and 5.164 um in the substrate.
+
+The device sizes are given in the following table, every length being 0.15 um.
+
+| Part | nfet W (um) | pfet W (um) |
+|---|---|---|
+| output stage NAND2 | 0.64, in series | 0.745 |
+| output stage inverter | 6 x 0.49 | 6 x 0.97 |
+| predecoder gates | 0.52 | 0.65 |
+| PA drivers | 2 x 0.52 | 2 x 0.65 |
+
+A word line carries 32 access gates and 14.0 fF of wiring, 25.9 fF in all in the bench's starting state (section 3.4).
+The pull-up is the weaker side at ss, so the n-well steps down under the inverter to give each pfet finger 0.97 um.
+With six fingers the stage's NAND2 limits the rise, because it must swing the inverter's 8.76 um of gate.
+
+The ports of wakel_row_decoder are given in the following table.
+
+| Port | Layer | Description |
+|---|---|---|
+| ADDR1 to ADDR4 | met2 | row address, ADDR1 the least significant bit, at the bottom edge |
+| WLEN | met2 | word-line enable, active high, at the bottom edge |
+| WL0 to WL15 | met1 | word lines, at the right edge |
+| VPWR | met2 | supply |
+| VGND | met2 | ground and substrate |
+
+### 3.3 Decoder Bench
+
+The decoder bench (benches/decoder.tcl with benches/decoder.sp) runs the extracted decoder on the extracted core, both with wire resistance, with every word line loaded by its own row, the bit lines at the supply and the cells holding a checkerboard from their starting state.
+The addresses count up from 0 to 15, one a cycle of 2.4 ns: the address changes at the start of the cycle, WLEN rises 400 ps later and stays high for 1.2 ns, and the word line has 800 ps to fall before the next address.
+The inputs come from ideal sources with 50 ps edges, because the control joins in a later part.
+The far end of each word line is the gate of the access device on BL15, at the core's right edge, which the bench finds in the extracted netlist.
+
+An address counts as an error when any other word line, at either end, stands above 10 % of the supply at any time in its cycle, or when its own far end stays under 90 %.
+The bench prints errors, delay_ps and delay_fall_ps (WLEN at 50 % to the far end at 50 %, rising and falling, the greatest over the addresses) and rise_ps and fall_ps (10 to 90 % at the far end, the greatest).
+Every cell must hold its data at the start and at the end, or the run is void.
+The run stops as soon as two word lines stand above 10 % together, which is an error in any cycle, and then prints the errors up to that point as a lower bound.
+
+The core's extracted coupling capacitors tie every cell to the rails and the bit lines, which makes the solver's factorisation about seven times slower than with the same capacitance to ground.
+The bench therefore splits every coupling capacitor of the core that does not join two word lines into one to ground at each end, because the bench holds the core's other nets still.
+In run S3-1W, at tt with 20 ps steps, this moved the delays by at most 0.29 % and the edges by at most 0.88 % against the whole extracted netlist, and it cut a run from 899 s to 240 s on one core of a machine shared with other runs.
+The edges are read on a parabola through the points around each crossing, and the largest time step is 15 ps, which moves no figure by more than 0.53 % against 10 ps, where 20 ps moves the fall time by 1.13 % (run S3-1W).
+
+The figures of the decoder bench at every corner in run S3-1C are given in the following table.
+The row decoder is met at every corner.
+
+| Corner | Errors | Delay, rising (ps) | Delay, falling (ps) | Rise (ps) | Fall (ps) |
+|---|---|---|---|---|---|
+| tt | 0 | 475.53 | 419.00 | 129.23 | 109.02 |
+| ss | 0 | 722.67 | 575.71 | 181.84 | 151.94 |
+| ff | 0 | 327.22 | 309.64 | 101.93 | 85.54 |
+| sf | 0 | 808.24 | 563.38 | 169.13 | 124.18 |
+| fs | 0 | 578.46 | 490.62 | 162.04 | 139.61 |
+
+The delay from WLEN is greatest at sf, -40 C and 1.62 V, which fits the slow nfets that pull the NAND gates down on the rising path.
+The word line reaches 90 % about 880 ps after WLEN there, inside the bench's 1.2 ns enable, and the control of a later part must hold WLEN at least that long.
+
+### 3.4 Second Method
+
+The word line behind its driver is checked by `make crosscheck` (benches/compare_decoder.tcl) at tt, on the last row.
+A DC sweep of the lone driver's extracted devices gives its resistance over the half swing, the mean of the voltage across the conducting device over its current between the rail and half the supply.
+The line's capacitance in the core, gates included, comes from the charge that it takes over a slow ramp in the bench's starting state.
+The gates' share of that charge is placed at the access devices' gate nodes, the extracted resistors and wiring capacitance of the line are kept, and the driver's own load is taken as its gate capacitance W L eox / tox with gamma = 1.
+The Elmore constant of the far end, times ln 2, is compared with the far end's 50 % delay after an ideal step at the driver's input, in a second simulation of the same devices on the extracted core, for the rising and the falling edge separately, and the two must agree within 30 %.
+
+The results of run S3-1X are given in the following table.
+
+| Quantity | Value |
+|---|---|
+| driver resistance, pulling up / down | 1390.0 / 1092.9 ohm |
+| word line in the core, gates included | 25.94 fF, of which 13.98 fF wiring |
+| driver's own load, gamma W L eox / tox | 10.79 fF |
+| rising far end after a step / by Elmore | 34.78 / 35.69 ps, ratio 0.975 |
+| falling far end after a step / by Elmore | 28.75 / 28.13 ps, ratio 1.022 |
+
+The rising and falling delays differ by only about a quarter, so a swapped edge would pass the 30 % agreement, which tests/misses lists.
+
+The bench's delays are not compared with this, because the driver's input in the decoder is the stage's NAND2, whose slow edge into the inverter's 8.76 um of gate dominates the delay from the driver's input to the far end.
+The decoder's whole path from WLEN has no second method yet, and that is an open item, which the locked list of open items has no key for.
+
+### 3.5 Faults
+
+One fault is planted in a copy of the project by the array sign-off, and its result in run S3-1C is given in the following table.
+
+| Fault | Change | Expected to fail | Result |
+|---|---|---|---|
+| decoder_row_alias | the NAND2 of row 5 takes PA0, the line of row 4, in place of PA1, in generator and schematic alike, so DRC and LVS still pass | spec:decoder | caught at every corner: address 4 raises WL4 and WL5 together, and the bench stops between 10.51 and 10.83 ns with errors = 1 as a lower bound |
+
 ## 4. Runs
 
 Every figure of this datasheet names one of the runs in the following table.
@@ -584,6 +708,9 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S2-R | `taskset -c 0,1 signoff run signoff/wakel_bitcell.toml` | 30fe59c | SIGNOFF OPEN in 518 s, open only through pending rows; read_snm_mismatch met; widen_access_mismatch caught, widen_access on the locked row still listed |
 | S2-RB | `make layout` at 30fe59c and at 06f717e, the commit that moved the general drawing procedures into layout/wakel_parts.tcl, compared by a KLayout XOR of every layer and label and a text comparison of every .mag and LEF | 06f717e | all 14 cells: XOR of zero shapes, LEF identical, .mag identical but for its timestamp lines; each of the six fault patches builds the same 14 cells on both commits |
 | S2-RC | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 06f717e | passed in 1125 s: 513 unit cases, bitcell sign-off SIGNOFF OPEN, column sign-off SIGNOFF PASS, every own check and second method within its limit, the listed margin miss |
+| S3-1W | working runs at tt, 1.8 V, 27 C: benches/decoder.tcl run by hand with signoff's header on the extracted decoder and core, with the whole netlist and with its couplings grounded, at largest steps of 100, 50, 20, 15 and 10 ps; a transient of the core alone, with and without its couplings grounded, with ngspice's resource report | decoder and core of db2e0f1, benches from 796e972 to 75d29c0 | no errors in any; grounding moves no figure by more than 0.88 %, 15 ps none by more than 0.53 % against 10 ps; the core's factorisation over the same 0.6 ns takes 16.1 s, 2.3 s with the couplings between nets other than the word lines grounded and 1.0 s with all but those between word lines grounded |
+| S3-1X | `taskset -c 4,5 tclsh benches/compare_decoder.tcl` | 75d29c0 | both edges within 30 %: rising 0.975, falling 1.022 |
+| S3-1C | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 75d29c0 | passed in 2498 s: 606 unit cases and the listed miss of the second method, bitcell sign-off SIGNOFF OPEN, column sign-off SIGNOFF PASS, array sign-off SIGNOFF OPEN only through listed rows with wakel_core16x16 and wakel_row_decoder passing drc, lvs, pex and lef, decoder met at every corner and decoder_row_alias caught; tap check of the core and the decoder passed; every second method within its limit, the listed margin miss |
 
 ## 5. Budget
 
@@ -603,3 +730,10 @@ The whole of .ci/run, with both sign-offs, the probe-label check and the bit-lin
 The project row read_snm_mismatch adds 80 runs of the read bench to the bitcell sign-off, and its fault entry another 80 on the widened cell.
 In run S2-R the bitcell sign-off took 518 s on 2 cores, of which the rows took 426 s and the five fault entries 91 s, against 405 s in run S1-3.
 The whole of .ci/run took 1125 s on 2 cores on a clean clone at commit 06f717e with an empty HOME (run S2-RC).
+
+The array sign-off of stage 3, part 1, with the core and the decoder, took 1283 s of wall time on 2 cores in run S3-1C.
+The decoder bench at five corners took 948 s of it and the decoder_row_alias copy 307 s, because the bench holds the whole extracted core and a run takes some 300 s on one core even with the core's couplings grounded and 15 ps steps.
+The faulty copy costs about a third of that, because its runs stop at the fifth address.
+The DRC, LVS, extraction and LEF checks of both cells took 19 s, and the second method of the word line 110 s in run S3-1X.
+The whole of .ci/run took 2498 s on 2 cores on a clean clone at commit 75d29c0 with an empty HOME (run S3-1C), while another run shared the machine for its first ten minutes.
+The remaining stage-3 benches on the core and the tile must therefore fit into some 18 minutes, and the footer's standby bench and the window slice are to be measured against that before the tile is drawn (design review DR-25).
