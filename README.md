@@ -55,7 +55,7 @@ The folders are laid out as the following table shows.
 
 Each cell's schematic is xschem/CELL.sch, with its symbol beside it, and its generator, benches and datasheet section are given in the following table.
 
-| Cell | Generator | Benches | Datasheet (doc/datasheet.md) |
+| Cell | Generator | Benches | Wakel Datasheet, section |
 |---|---|---|---|
 | wakel_pair, wakel_access | layout/wakel_cell.tcl | through the bitcell | 1.1 |
 | wakel_bitcell | layout/wakel_cell.tcl | benches/hold.sp, read.sp, write.sp, write_slow.sp, drv.sp, leakage.sp | 1.1 to 1.10 |
