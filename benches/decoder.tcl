@@ -100,9 +100,9 @@ proc farEnds {text} {
 }
 
 # Every coupling capacitor of the core that does not join two word lines is
-# split into one to ground at each end. The bench holds every other net of
-# the core still, so the split leaves the figures as they are, and it lets
-# the solver factor the core many times faster.
+# split into one to ground at each end. The core's other nets stay nearly
+# still in this bench, so the split moved no figure by more than 1 % at tt,
+# and it lets the solver factor the core many times faster.
 proc groundStatic {text} {
     global core
     set lines [split $text \n]

@@ -628,7 +628,7 @@ Every cell must hold its data at the start and at the end, or the run is void.
 The run stops as soon as two word lines stand above 10 % together, which is an error in any cycle, and then prints the errors up to that point as a lower bound.
 
 The core's extracted coupling capacitors tie every cell to the rails and the bit lines, which makes the solver's factorisation about seven times slower than with the same capacitance to ground.
-The bench therefore splits every coupling capacitor of the core that does not join two word lines into one to ground at each end, because the bench holds the core's other nets still.
+The bench therefore splits every coupling capacitor of the core that does not join two word lines into one to ground at each end, because the core's other nets stay nearly still in this bench.
 In run S3-1W, at tt with 20 ps steps, this moved the delays by at most 0.29 % and the edges by at most 0.88 % against the whole extracted netlist, and it cut a run from 899 s to 240 s on one core of a machine shared with other runs.
 The edges are read on a parabola through the points around each crossing, and the largest time step is 15 ps, which moves no figure by more than 0.53 % against 10 ps, where 20 ps moves the fall time by 1.13 % (run S3-1W).
 
