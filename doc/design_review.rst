@@ -78,7 +78,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - medium
      - The budget is a count of runs times a cost measured on 2 cores, and the decks load the models as the sign-off's header does.
      - the 2-core wall time of each stage's sign-off and of .ci/run, in Wakel Datasheet, section 5
-     - answered at each landing: 183 s (S1-1), 578 s (S1-2), 405 s (S1-3) and 518 s (S2-R) for the bitcell sign-off, 92 s (S2-1) and 489 s (S2-2) for the column sign-off, 1125 s for the whole of .ci/run in run S2-RC, and 2498 s in run S3-1C with the array sign-off of the core and the decoder (1283 s); the later stage-3 landings remain
+     - answered at each landing: 183 s (S1-1), 578 s (S1-2), 405 s (S1-3) and 518 s (S2-R) for the bitcell sign-off, 92 s (S2-1) and 489 s (S2-2) for the column sign-off, 1125 s for the whole of .ci/run in run S2-RC, 2498 s in run S3-1C with the array sign-off of the core and the decoder (1283 s), and 2594 s in run S3-1F; the later stage-3 landings remain
    * - DR-10
      - The footer leakage ratio is capped by the periphery and by gmin.
      - medium
@@ -138,7 +138,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - medium
      - One extracted slice is timed on 2 cores before the tile is drawn, pattern4 runs on a trimmed 64x4 array, and the timing checks fold into the pattern transient.
      - the 2-core CI time recorded at each landing
-     - stage 2 answered: the column sign-off took 92 s in run S2-1 and 489 s in run S2-2 on 2 cores, and the whole of .ci/run 1005 s in run S2-2C, 1125 s in run S2-RC and 2498 s in run S3-1C, with the decoder bench on the whole core. The tiles remain for stage 3
+     - stage 2 answered: the column sign-off took 92 s in run S2-1 and 489 s in run S2-2 on 2 cores, and the whole of .ci/run 1005 s in run S2-2C, 1125 s in run S2-RC and 2498 to 2594 s in runs S3-1C and S3-1F, with the decoder bench on the whole core. The tiles remain for stage 3
    * - DR-20
      - The drawn cell keeps no second state at 0.45 V at ss, -40 C.
      - high

@@ -711,6 +711,7 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S3-1W | working runs at tt, 1.8 V, 27 C: benches/decoder.tcl run by hand with signoff's header on the extracted decoder and core, with the whole netlist and with its couplings grounded, at largest steps of 100, 50, 20, 15 and 10 ps; a transient of the core alone, with and without its couplings grounded, with ngspice's resource report | decoder and core of db2e0f1, benches from 796e972 to 75d29c0 | no errors in any; grounding moves no figure by more than 0.88 %, 15 ps none by more than 0.53 % against 10 ps; the core's factorisation over the same 0.6 ns takes 16.1 s, 2.3 s with the couplings between nets other than the word lines grounded and 1.0 s with all but those between word lines grounded |
 | S3-1X | `taskset -c 4,5 tclsh benches/compare_decoder.tcl` | 75d29c0 | both edges within 30 %: rising 0.975, falling 1.022 |
 | S3-1C | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 75d29c0 | passed in 2498 s: 606 unit cases and the listed miss of the second method, bitcell sign-off SIGNOFF OPEN, column sign-off SIGNOFF PASS, array sign-off SIGNOFF OPEN only through listed rows with wakel_core16x16 and wakel_row_decoder passing drc, lvs, pex and lef, decoder met at every corner and decoder_row_alias caught; tap check of the core and the decoder passed; every second method within its limit, the listed margin miss |
+| S3-1F | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2f2ace8 | passed in 2594 s with the same results as run S3-1C; array rows 992 s and fault 306 s |
 
 ## 5. Budget
 
@@ -735,5 +736,5 @@ The array sign-off of stage 3, part 1, with the core and the decoder, took 1283 
 The decoder bench at five corners took 948 s of it and the decoder_row_alias copy 307 s, because the bench holds the whole extracted core and a run takes some 300 s on one core even with the core's couplings grounded and 15 ps steps.
 The faulty copy costs about a third of that, because its runs stop at the fifth address.
 The DRC, LVS, extraction and LEF checks of both cells took 19 s, and the second method of the word line 110 s in run S3-1X.
-The whole of .ci/run took 2498 s on 2 cores on a clean clone at commit 75d29c0 with an empty HOME (run S3-1C), while another run shared the machine for its first ten minutes.
-The remaining stage-3 benches on the core and the tile must therefore fit into some 18 minutes, and the footer's standby bench and the window slice are to be measured against that before the tile is drawn (design review DR-25).
+The whole of .ci/run took 2498 s on 2 cores on a clean clone at commit 75d29c0 with an empty HOME (run S3-1C), while another run shared the machine for its first ten minutes, and 2594 s alone at commit 2f2ace8 (run S3-1F).
+The remaining stage-3 benches on the core and the tile must therefore fit into some 16 minutes, and the footer's standby bench and the window slice are to be measured against that before the tile is drawn (design review DR-25).
