@@ -245,6 +245,22 @@ proc numbers {path line count} {
     return $fields
 }
 
+# "KIND VALUE..." records of a log, each given once
+proc logRecord {path kind count} {
+    set found {}
+    foreach line [split [readLog $path] \n] {
+        if {[lindex [words $line] 0] ne $kind} continue
+        if {[llength $found]} {
+            error "$path gives its $kind twice"
+        }
+        set found [numbers $path $line $count]
+    }
+    if {![llength $found]} {
+        error "$path gives no $kind"
+    }
+    return $found
+}
+
 # The template's title line gives way to the run's own title, includes and
 # parameters
 proc composeDeck {template title includes parameters} {

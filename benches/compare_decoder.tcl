@@ -277,22 +277,6 @@ proc gateCapacitance {fields} {
 # Measurement, under signoff
 # ------------------------------------------------------------------------------
 
-# "KIND VALUE..." records of a log, each given once
-proc logRecord {path kind count} {
-    set found {}
-    foreach line [split [readLog $path] \n] {
-        if {[lindex [words $line] 0] ne $kind} continue
-        if {[llength $found]} {
-            error "$path gives its $kind twice"
-        }
-        set found [numbers $path $line $count]
-    }
-    if {![llength $found]} {
-        error "$path gives no $kind"
-    }
-    return $found
-}
-
 # The core's instance for the word line of row, on out, with every other
 # word line low, its far end on far where given, and the decoder bench's
 # starting state of every cell

@@ -229,20 +229,7 @@ proc farName {row resistive} {
 # cycle and the end of the plan, and the time at which the run ended
 proc runTimes {path} {
     global rows
-    set found [dict create]
-    foreach line [split [readLog $path] \n] {
-        set kind [lindex [words $line] 0]
-        if {$kind ni {cycles end}} continue
-        if {[dict exists $found $kind]} {
-            error "$path gives its $kind twice"
-        }
-        dict set found $kind [numbers $path $line [expr {$kind eq "cycles" ? 3 : 1}]]
-    }
-    foreach kind {cycles end} {
-        if {![dict exists $found $kind]} {
-            error "$path gives no $kind time"
-        }
-    }
+    set found [dict create cycles [logRecord $path cycles 3] end [logRecord $path end 1]]
     lassign [dict get $found cycles] start period planned
     if {$period <= 0 || $planned < $start + $rows * $period * (1 - 1e-9)} {
         error "$path gives cycles of $period s from $start s to $planned s, too short for $rows addresses"

@@ -24,6 +24,18 @@ proc expectReturn {name script want} {
     }
 }
 
+# The script runs in the caller's scope and must return a number within
+# tolerance of want
+proc expectNear {name script want tolerance} {
+    if {[catch {uplevel 1 $script} got]} {
+        report $name "failed: $got"
+    } elseif {![near $got $want $tolerance]} {
+        report $name "gave '$got', expected $want within $tolerance"
+    } else {
+        report $name ""
+    }
+}
+
 # The script runs in the caller's scope and must fail with a message that
 # matches pattern
 proc expectRaise {name script pattern} {

@@ -22,15 +22,6 @@ proc expectError {name script pattern} {
     uplevel 1 [list expectRaise $name $script $pattern]
 }
 
-proc expectNear {name script want tolerance} {
-    if {[catch {uplevel 1 $script} got]} {
-        report $name "failed: $got"
-    } elseif {![near $got $want $tolerance]} {
-        report $name "gave '$got', expected $want within $tolerance"
-    } else {
-        report $name ""
-    }
-}
 
 # States of every cell of a plan's check, with Q - QB of split volts for a
 # stored 1 and -split for a stored 0

@@ -17,15 +17,6 @@ set supply 1.62
 set rows    2
 set columns 2
 
-proc expectNear {name script want tolerance} {
-    if {[catch {uplevel 1 $script} got]} {
-        report $name "failed: $got"
-    } elseif {![near $got $want $tolerance]} {
-        report $name "gave '$got', expected $want within $tolerance"
-    } else {
-        report $name ""
-    }
-}
 
 # Cycles of 2 ns from 0.2 ns. In each, WLEN rises from 0.5 to 0.55 ns and
 # falls from 1.7 to 1.75 ns after the cycle's start, and the addressed far
@@ -91,7 +82,7 @@ expectReturn cycles_stopped {lindex [runTimes $cases/log_stopped.txt] 1} 1.5e-09
 expectRaise cycles_twice {runTimes $cases/log_twice.txt} "gives its cycles twice"
 expectRaise cycles_garbled {runTimes $cases/log_garbled.txt} "'two' is not a finite number"
 expectRaise cycles_none {runTimes $cases/log_none.txt} "ends before the deck's last line"
-expectRaise cycles_no_end {runTimes $cases/log_no_end.txt} "gives no end time"
+expectRaise cycles_no_end {runTimes $cases/log_no_end.txt} "gives no end"
 expectRaise cycles_end_outside {runTimes $cases/log_end_outside.txt} "outside its plan"
 expectRaise cycles_short {runTimes $cases/log_short.txt} "too short for 2 addresses"
 
