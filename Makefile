@@ -14,7 +14,7 @@ COLUMN   := wakel_precharge wakel_column_mux2 wakel_column_mux4 wakel_write_driv
 STACKS   := wakel_periphery wakel_periphery4
 COLUMNS  := wakel_column16 wakel_column16_mux4
 CORE     := wakel_core16x16
-ROWS     := wakel_row_decoder
+ROWS     := wakel_row_decoder wakel_footer
 CONFIGS  := signoff/wakel_bitcell.toml signoff/wakel_column.toml signoff/wakel_array.toml
 
 BUILDER  := layout/wakel_build.tcl layout/wakel_draw.tcl layout/wakel_parts.tcl
@@ -62,7 +62,7 @@ build/layout/wakel_periphery4.gds: build/layout/wakel_column_mux4.gds
 build/layout/wakel_column16.gds: build/layout/wakel_periphery.gds
 build/layout/wakel_column16_mux4.gds: build/layout/wakel_periphery4.gds
 
-# The decoder takes its row pitch from the built bitcell
+# The decoder and the footer take their row pitch from the built bitcell
 $(ROWS:%=build/layout/%.gds): layout/wakel_cell.tcl layout/wakel_row.tcl build/layout/wakel_bitcell.gds
 
 # ------------------------------------------------------------------------------
@@ -150,8 +150,8 @@ checks: signoff taps
 	    echo "MISS checks/margins_read (listed in tests/misses)"; \
 	  fi
 
-# Tap rule of every layout that holds bitcells, and of the decoder, which is
-# drawn flat and so is named by its top cell
+# Tap rule of every layout that holds bitcells, and of the decoder and the
+# footer, which are drawn flat and so are named by their top cells
 taps: layout
 	@status=0; for tile in $(TILES) $(COLUMNS) $(CORE); do \
 	  echo "$$tile:"; $(PYTHON) checks/tap_distance.py build/layout/$$tile.gds || status=1; \

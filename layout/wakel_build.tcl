@@ -21,6 +21,7 @@ array set families {
     wakel_column16_mux4 tile
     wakel_core16x16     tile
     wakel_row_decoder   row
+    wakel_footer        row
 }
 
 # The family files are sourced at global level, because the tile family keeps

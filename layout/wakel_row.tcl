@@ -7,13 +7,46 @@ source [file join [file dirname [info script]] wakel_cell.tcl]
 
 namespace eval row {
     namespace path ::parts
-    variable cells {wakel_row_decoder}
+    variable cells {wakel_row_decoder wakel_footer}
     variable rows 16
     variable width 5.80
     variable pitch
     variable frame
     variable lanes
     variable landings
+}
+
+# ------------------------------------------------------------------------------
+# Footer sizes
+# ------------------------------------------------------------------------------
+
+namespace eval footer {
+    namespace path {::parts ::tcl::mathfunc}
+    variable rows 16
+    variable plan
+    variable stacks
+}
+
+# Device sizes of the gated-ground footer in um. The footer nfet's total
+# width is split into equal fingers.
+array set footer::size {
+    total    60.0
+    fingers  48
+    clamp    0.42
+    pfet     3.0
+    nfet     1.0
+    length   0.15
+}
+
+# Rules the footer adds, in um. The core's n-well bands end at the shared
+# edge, so the footer's own well keeps the full well spacing from it.
+# tap_reach holds every diffusion point nearer a tap than the tap rule of
+# checks/tap_distance.py (5.30 um).
+array set footer::rule {
+    nwell_space  1.27
+    mcon_space   0.19
+    met3_space   0.30
+    tap_reach    5.00
 }
 
 # ------------------------------------------------------------------------------
@@ -639,6 +672,377 @@ proc row::ports {base top} {
 }
 
 # ------------------------------------------------------------------------------
+# Footer plan
+# ------------------------------------------------------------------------------
+
+proc footer::pitch {} {
+    variable size
+    return [expr {[r licon] + 2 * [r licon_gate] + $size(length)}]
+}
+
+# Diffusion height of a strip of count horizontal fingers
+proc footer::strip_height {count} {
+    return [expr {$count * [pitch] + [r licon] + 2 * [r diff_licon_end]}]
+}
+
+# Splits total um into count equal fingers, in segments short enough that
+# every point of a segment lies within tap reach of the tap rows at its
+# ends. Returns the finger width, the count and the fingers of each segment.
+proc footer::fingers {total count} {
+    variable rule
+    if {![string is double -strict $total] || $total <= 0} {
+        error "the footer's total width is '$total', not a positive length in um"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "the footer's finger count is '$count', not a positive whole number"
+    }
+    set steps [expr {double($total) / $count / [r grid]}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$total um in $count fingers is [format %.4f [expr {double($total) / $count}]] um a finger, off the [r grid] um grid"
+    }
+    set width [um [expr {int(round($steps))}]]
+    if {$width < [r gate_width] - 1e-9} {
+        error "$total um in $count fingers is $width um a finger, under the least width of [r gate_width] um"
+    }
+
+    set most [expr {int(floor((2 * ($rule(tap_reach) - [r diff_space]) - [strip_height 0]) / [pitch] + 1e-9))}]
+    if {$most < 1} { error "a tap reach of $rule(tap_reach) um leaves no room for a finger between tap rows" }
+    set segments [expr {($count + $most - 1) / $most}]
+    set split {}
+    for {set k 0} {$k < $segments} {incr k} {
+        lappend split [expr {$count / $segments + ($k < $count % $segments)}]
+    }
+    return [dict create width $width count $count segments $split]
+}
+
+# Places every part in um, x from the edge shared with the core and y up
+# from the bottom edge. Fails when the parts do not fit the height.
+proc footer::plan_cell {height} {
+    variable size
+    variable rule
+    if {![string is double -strict $height] || $height <= 0} {
+        error "the footer's height is '$height', not a positive length in um"
+    }
+    foreach key {clamp pfet nfet} {
+        wakel::units "the footer's $key width" $size($key)
+        if {$size($key) < [r gate_width] - 1e-9} { error "the footer's $key is under the least width" }
+    }
+    wakel::units "the footer's gate length" $size(length)
+    if {$size(length) < [r gate_length] - 1e-9} { error "the footer's gate length is under the least length" }
+    set fingers [fingers $size(total) $size(fingers)]
+    set h [expr {[r licon] / 2}]
+    set end [expr {$h + [r diff_licon]}]
+
+    # Columns. The n-diffusion keeps the n-well spacing from the core's
+    # wells at the edge. The driver's drain and the gate spine share one
+    # column, which carries GATE up the cell in li.
+    set left [r nwell_ndiff]
+    set right [expr {$left + [dict get $fingers width]}]
+    set step [expr {$h + [r licon_gate] + $size(length) / 2}]
+    set drain [max [expr {$rule(nwell_space) + [r nwell_pdiff] + $end + 2 * $step}] \
+                   [expr {$right + [r pcon_ndiff] + $h}]]
+    set gate [expr {$drain - $step}]
+    set source [expr {$drain - 2 * $step}]
+    set well_x [list [expr {$source - $end - [r nwell_pdiff]}] [expr {$drain + $end + [r nwell_pdiff]}]]
+    set width [max [lindex $well_x 1] \
+                   [expr {$drain + $h + [r poly_licon] + [r poly_space] / 2}] \
+                   [expr {$drain + $h + [r li_space] / 2}]]
+    set stby [expr {$source - $end - [r pcon_pdiff] - $h}]
+
+    # met3: VGNDV from the shared edge, VGND to the right, split over the
+    # middle of the fingers
+    set half_space [expr {$rule(met3_space) / 2}]
+    set middle [expr {($left + $right) / 2}]
+    set vgndv [list 0 [expr {$middle - $half_space}]]
+    set vgnd [list [expr {$middle + $half_space}] [expr {$width - $half_space}]]
+    set x_vgndv [grid_floor [expr {[lindex $vgndv 1] / 2}]]
+    set x_vgnd [grid_floor [expr {([lindex $vgnd 0] + [lindex $vgnd 1]) / 2}]]
+    set pad [expr {[r via1] / 2 + [r via1_end]}]
+    set landing [expr {[r via2] / 2 + [r via2_end]}]
+    if {$x_vgndv - $pad < [r met1_space] || $x_vgndv - $landing < [r met2_space]} {
+        error "the VGNDV vias come within a metal space of the shared edge"
+    }
+    foreach strip [list $vgndv $vgnd] x [list $x_vgndv $x_vgnd] {
+        if {$x + $landing > [lindex $strip 1] || $x - $landing < [lindex $strip 0]} {
+            error "a met3 strip of [format %.3f [expr {[lindex $strip 1] - [lindex $strip 0]}]] um is too narrow for its vias"
+        }
+    }
+
+    # Rows, bottom up: a tap row, the driver's nfet, its pfet and n-tap in
+    # the n-well, then the footer's segments between tap rows, and the clamp
+    set tall [expr {[r licon] + 2 * [r tap_licon_end]}]
+    set y [expr {[r diff_space] / 2}]
+    set taps [list [expr {$y + $tall / 2}]]
+    set n0 [expr {$y + $tall + [r diff_space]}]
+    set n1 [expr {$n0 + $size(nfet)}]
+    set y_stby [expr {$n1 + [r pcon_ndiff] + $h}]
+    set p0 [max [expr {$n1 + [r nwell_ndiff] + [r nwell_pdiff]}] [expr {$y_stby + $h + [r pcon_pdiff]}]]
+    set p1 [expr {$p0 + $size(pfet)}]
+    set ntap [expr {$p1 + [r diff_space] + $tall / 2}]
+    set well_y [list [expr {$p0 - [r nwell_pdiff]}] [expr {$ntap + $tall / 2 + [r nwell_ntap]}]]
+    set tap [expr {[lindex $well_y 1] + [r ptap_nwell] + $tall / 2}]
+    lappend taps $tap
+    set y [max [expr {$tap + $tall / 2 + [r diff_space]}] [expr {[lindex $well_y 1] + [r nwell_ndiff]}]]
+    set segments {}
+    foreach count [dict get $fingers segments] {
+        lappend segments [list $y $count]
+        set tap [expr {$y + [strip_height $count] + [r diff_space] + $tall / 2}]
+        lappend taps $tap
+        set y [expr {$tap + $tall / 2 + [r diff_space]}]
+    }
+    set clamp $y
+    set top [expr {$clamp + [strip_height 1] + [r diff_space] / 2}]
+    if {$top > $height + 1e-9} {
+        error "the footer needs [format %.3f $top] um of height and has [format %.3f $height] um"
+    }
+
+    return [dict create fingers $fingers height $height width $width left $left right $right \
+        source $source gate $gate drain $drain stby $stby well_x $well_x well_y $well_y \
+        vgndv $vgndv vgnd $vgnd via [dict create VGNDV $x_vgndv VGND $x_vgnd] \
+        taps $taps tall $tall nfet [list $n0 $n1] pfet [list $p0 $p1] y_stby $y_stby ntap $ntap \
+        segments $segments clamp $clamp]
+}
+
+proc footer::grid_floor {length} {
+    return [um [expr {int(floor($length / [r grid] + 1e-6))}]]
+}
+
+# count centres at pitch, centred on centre and on the grid
+proc footer::spread {centre count pitch} {
+    set places {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend places [grid_floor [expr {$centre + ($k - ($count - 1) / 2.0) * $pitch}]]
+    }
+    return $places
+}
+
+# As many centres at pitch as fit between x1 and x2 for a cut of side
+# licon, each end kept margin inside
+proc footer::across {x1 x2 pitch margin} {
+    set room [expr {$x2 - $x1 - 2 * $margin - [r licon]}]
+    if {$room < -1e-9} { error "[format %.3f [expr {$x2 - $x1}]] um holds no cut" }
+    set count [expr {int(floor($room / $pitch + 1e-9)) + 1}]
+    return [spread [expr {($x1 + $x2) / 2}] $count $pitch]
+}
+
+# ------------------------------------------------------------------------------
+# Footer parts
+# ------------------------------------------------------------------------------
+
+# Cuts across a horizontal contact row from x1 to x2 at y, with its li, its
+# mcons and met1 out to the via stack of net
+proc footer::contact_row {cut x1 x2 y net} {
+    variable plan
+    variable rule
+    variable stacks
+    set h [expr {[r licon] / 2}]
+    set cuts [across $x1 $x2 [expr {[r licon] + [r licon_space]}] [r diff_licon_end]]
+    foreach x $cuts { wakel::cut $cut [u $x] [u $y] }
+    set a [expr {[lindex $cuts 0] - $h - [r li_licon_end]}]
+    set b [expr {[lindex $cuts end] + $h + [r li_licon_end]}]
+    rect li $a [expr {$y - $h}] $b [expr {$y + $h}]
+
+    set mcons [across $a $b [expr {[r licon] + $rule(mcon_space)}] 0]
+    foreach x $mcons { wakel::cut mcon [u $x] [u $y] }
+    set x_via [dict get $plan via $net]
+    set reach [expr {$h + [r met1_mcon_end]}]
+    set pad [expr {[r via1] / 2 + [r via1_end]}]
+    set half [expr {[r via1] / 2}]
+    rect m1 [min [expr {[lindex $mcons 0] - $reach}] [expr {$x_via - $pad}]] [expr {$y - $half}] \
+            [max [expr {[lindex $mcons end] + $reach}] [expr {$x_via + $pad}]] [expr {$y + $half}]
+    lappend stacks [list $x_via $y]
+}
+
+# A substrate tap row across the fingers' columns, tied to VGND
+proc footer::tap_row {y} {
+    variable plan
+    set half [expr {[dict get $plan tall] / 2}]
+    set left [dict get $plan left]
+    set right [dict get $plan right]
+    rect psd $left [expr {$y - $half}] $right [expr {$y + $half}]
+    contact_row psc $left $right $y VGND
+}
+
+# One segment of horizontal fingers from y0. Sources lie at both ends, and
+# gates join a poly spine with a contact on each, under the GATE column.
+proc footer::segment {y0 count} {
+    variable plan
+    variable size
+    set h [expr {[r licon] / 2}]
+    set left [dict get $plan left]
+    set right [dict get $plan right]
+    set spine [dict get $plan drain]
+    set items c
+    for {set k 0} {$k < $count} {incr k} { lappend items $size(length) c }
+    lassign [walk [expr {$y0 + [r diff_licon_end] + $h}] $items] contacts gates
+    rect ndiff $left $y0 $right [expr {$y0 + [strip_height $count]}]
+
+    set side [expr {$h + [r poly_licon]}]
+    foreach gate $gates {
+        lassign $gate y length
+        set low [expr {$y - $length / 2}]
+        set high [expr {$y + $length / 2}]
+        rect nmos $left $low $right $high
+        rect poly [expr {$left - [r poly_endcap]}] $low $spine $high
+        wakel::cut pc [u $spine] [u $y]
+    }
+    set reach [expr {$h + [r poly_licon_end]}]
+    rect poly [expr {$spine - $side}] [expr {[lindex $gates 0 0] - $reach}] \
+              [expr {$spine + $side}] [expr {[lindex $gates end 0] + $reach}]
+
+    foreach y $contacts k [lsearch -all $contacts *] {
+        contact_row ndc $left $right $y [expr {$k % 2 ? "VGNDV" : "VGND"}]
+    }
+    return [lindex $gates end 0]
+}
+
+# Inverter from STBY to GATE. The pfet sits in its own n-well with the
+# n-tap above it, both on VPWR, which leaves on met2 through the bottom
+# edge beside STBY.
+proc footer::driver {} {
+    variable plan
+    variable size
+    set h [expr {[r licon] / 2}]
+    set reach [expr {$h + [r li_licon_end]}]
+    set source [dict get $plan source]
+    set gate [dict get $plan gate]
+    set drain [dict get $plan drain]
+    set gates [list [list $gate $size(length)]]
+    lassign [dict get $plan nfet] n0 n1
+    lassign [dict get $plan pfet] p0 p1
+    set rows_n [strip n $n0 $size(nfet) [list $source $drain] $gates [cuts_along $size(nfet)]]
+    set rows_p [strip p $p0 $size(pfet) [list $source $drain] $gates [cuts_along $size(pfet)]]
+    set half [expr {$size(length) / 2}]
+    rect poly [expr {$gate - $half}] [expr {$n0 - [r poly_endcap]}] [expr {$gate + $half}] [expr {$p1 + [r poly_endcap]}]
+
+    # STBY contact left of the strips, and its met2 down to the bottom edge
+    set x_stby [dict get $plan stby]
+    set y_stby [dict get $plan y_stby]
+    rect poly $x_stby [expr {$y_stby - $half}] $gate [expr {$y_stby + $half}]
+    gate_contact $x_stby $y_stby 1 x y
+    via_m2 $x_stby $y_stby
+    set v [expr {[r via1] / 2}]
+    rect m2 [expr {$x_stby - $v}] 0 [expr {$x_stby + $v}] $y_stby
+
+    # sources: the nfet's down to the first tap row, the pfet's up to the n-tap
+    set tap [lindex [dict get $plan taps] 0]
+    rect li [expr {$source - $h}] [expr {$tap - $h}] [expr {$source + $h}] [expr {[lindex $rows_n end] + $reach}]
+    rect li [dict get $plan left] [expr {$tap - $h}] [expr {$source + $h}] [expr {$tap + $h}]
+    set ntap [dict get $plan ntap]
+    set tall [expr {[dict get $plan tall] / 2}]
+    set end [expr {$h + [r diff_licon]}]
+    rect nsd [expr {$source - $end}] [expr {$ntap - $tall}] [expr {$source + $end}] [expr {$ntap + $tall}]
+    wakel::cut nsc [u $source] [u $ntap]
+    rect li [expr {$source - $h}] [expr {[lindex $rows_p 0] - $reach}] [expr {$source + $h}] [expr {$ntap + $reach}]
+    lassign [dict get $plan well_x] x1 x2
+    lassign [dict get $plan well_y] y1 y2
+    rect nwell $x1 $y1 $x2 $y2
+
+    # VPWR from the n-tap across to its met2, in the VGNDV via column,
+    # which is free below the segments
+    set x_vpwr [dict get $plan via VGNDV]
+    via_m1 $source $ntap
+    via_m2 $x_vpwr $ntap
+    set side [expr {$h + [r met1_mcon]}]
+    rect m1 $x_vpwr [expr {$ntap - $side}] $source [expr {$ntap + $side}]
+    rect m2 [expr {$x_vpwr - $v}] 0 [expr {$x_vpwr + $v}] $ntap
+
+    # GATE, probed on met1 beside the STBY contact. The mcon's own landing
+    # is under the met1 area rule, so the probe gets a via1-sized patch.
+    via_m1 $drain $y_stby
+    set pad [expr {$v + [r via1_end]}]
+    rect m1 [expr {$drain - $pad}] [expr {$y_stby - $pad}] [expr {$drain + $pad}] [expr {$y_stby + $pad}]
+    return [list [lindex $rows_n 0] $x_stby $x_vpwr]
+}
+
+# cuts of a contact column across a device of width w
+proc footer::cuts_along {w} {
+    return [expr {int(floor(($w - 2 * [r diff_licon_end] - [r licon]) / ([r licon] + [r licon_space]) + 1e-9)) + 1}]
+}
+
+# The clamp: one horizontal finger with its gate and upper contact on
+# VGNDV, and its lower contact on the tap row below
+proc footer::clamp {} {
+    variable plan
+    variable size
+    variable stacks
+    set h [expr {[r licon] / 2}]
+    set y0 [dict get $plan clamp]
+    set left [dict get $plan left]
+    set right [expr {$left + $size(clamp)}]
+    lassign [walk [expr {$y0 + [r diff_licon_end] + $h}] [list c $size(length) c]] contacts gates
+    lassign $contacts y_source y_drain
+    lassign [lindex $gates 0] y_gate length
+    rect ndiff $left $y0 $right [expr {$y0 + [strip_height 1]}]
+    rect nmos $left [expr {$y_gate - $length / 2}] $right [expr {$y_gate + $length / 2}]
+
+    set x [expr {($left + $right) / 2}]
+    set x_pc [expr {$right + [r pcon_ndiff] + $h}]
+    rect poly [expr {$left - [r poly_endcap]}] [expr {$y_gate - $length / 2}] $x_pc [expr {$y_gate + $length / 2}]
+    gate_contact $x_pc $y_gate 0 y y
+    foreach y $contacts { wakel::cut ndc [u $x] [u $y] }
+
+    # drain and gate joined in li, and up to the VGNDV strip
+    set reach [expr {$h + [r li_licon_end]}]
+    rect li [expr {$x - $reach}] [expr {$y_drain - $h}] [expr {$x_pc + $h}] [expr {$y_drain + $h}]
+    rect li [expr {$x_pc - $h}] [expr {$y_gate - $reach}] [expr {$x_pc + $h}] [expr {$y_drain + $h}]
+    via_m1 $x $y_drain
+    set x_via [dict get $plan via VGNDV]
+    set pad [expr {[r via1] / 2 + [r via1_end]}]
+    set half [expr {[r via1] / 2}]
+    rect m1 [expr {$x_via - $pad}] [expr {$y_drain - $half}] [expr {$x + $h + [r met1_mcon_end]}] [expr {$y_drain + $half}]
+    lappend stacks [list $x_via $y_drain]
+
+    # source down to the last tap row
+    set tap [lindex [dict get $plan taps] end]
+    rect li [expr {$x - $h}] [expr {$tap - $h}] [expr {$x + $h}] [expr {$y_source + $reach}]
+}
+
+# ------------------------------------------------------------------------------
+# Footer
+# ------------------------------------------------------------------------------
+
+# Draws the footer, height um tall, and returns its width
+proc footer::draw {height} {
+    variable plan
+    variable rule
+    variable stacks
+    set plan [plan_cell $height]
+    set stacks {}
+    set h [expr {[r licon] / 2}]
+    wakel::start
+
+    foreach y [dict get $plan taps] { tap_row $y }
+    foreach segment [dict get $plan segments] { set last [segment {*}$segment] }
+    lassign [driver] y_low x_stby x_vpwr
+    clamp
+
+    # GATE column from the driver's drains to the last spine contact
+    set drain [dict get $plan drain]
+    set reach [expr {$h + [r li_licon_end]}]
+    rect li [expr {$drain - $h}] [expr {$y_low - $reach}] [expr {$drain + $h}] [expr {$last + $reach}]
+
+    # met3 strips: VGNDV over the whole height, as the core's strap, and
+    # VGND kept half a space inside the other edges
+    set width [dict get $plan width]
+    set half_space [expr {$rule(met3_space) / 2}]
+    rect m3 [lindex [dict get $plan vgndv] 0] 0 [lindex [dict get $plan vgndv] 1] $height
+    rect m3 [lindex [dict get $plan vgnd] 0] $half_space [lindex [dict get $plan vgnd] 1] [expr {$height - $half_space}]
+    wakel::commit
+
+    foreach stack $stacks { parts::via_stack [u [lindex $stack 0]] [u [lindex $stack 1]] }
+
+    set order {STBY VGNDV VGND VPWR}
+    set bottom [r via1]
+    port STBY m2 $x_stby $bottom $order signal input
+    port VPWR m2 $x_vpwr $bottom $order power
+    port VGNDV m3 [dict get $plan via VGNDV] [expr {$height / 2}] $order ground
+    port VGND m3 [dict get $plan via VGND] [expr {$height / 2}] $order ground
+    net_label GATE m1 $drain [dict get $plan y_stby]
+    return $width
+}
+
+# ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
 
@@ -659,13 +1063,21 @@ proc build_row {name} {
     addpath build/layout
     row::read_bitcell
     wakel::open_cell $name
-    wakel::start
-    lassign [row::draw_decoder] base top
-    wakel::commit
-    row::ports $base $top
-    parts::frame $row::width $top
+    if {$name eq "wakel_footer"} {
+        set top [parts::um [expr {$footer::rows * $wakel::at(H)}]]
+        set width [footer::draw $top]
+        set note ""
+    } else {
+        wakel::start
+        lassign [row::draw_decoder] base top
+        wakel::commit
+        row::ports $base $top
+        set width $row::width
+        set note [format ", rows from %.3f um" $base]
+    }
+    parts::frame $width $top
     select clear
 
     wakel::save_views $name layout/wakel_row.tcl
-    puts [format "wakel_row: %s is %.3f by %.3f um, rows from %.3f um" $name $row::width $top $base]
+    puts [format "wakel_row: %s is %.3f by %.3f um%s" $name $width $top $note]
 }

@@ -12,7 +12,7 @@ On a fresh machine with the tools below, two commands build and test the library
     make test
 
 `make` builds every layout, netlist and view under build/.
-`make test` runs the unit tests of the project's own scripts, then `signoff run` on signoff/wakel_bitcell.toml (the bitcell and its tile), signoff/wakel_column.toml (the column periphery and the 16-row columns) and signoff/wakel_array.toml (the tile's core and row decoder), then the project's own checks (tap distance, tap-strip ports, probe labels of the columns, margin agreement) and the second-method comparisons.
+`make test` runs the unit tests of the project's own scripts, then `signoff run` on signoff/wakel_bitcell.toml (the bitcell and its tile), signoff/wakel_column.toml (the column periphery and the 16-row columns) and signoff/wakel_array.toml (the tile's core, row decoder and footer), then the project's own checks (tap distance, tap-strip ports, probe labels of the columns, margin agreement) and the second-method comparisons.
 `make pending` prints the open items of signoff/pending.
 `make mc` (the 500-sample Monte Carlo), `make study` (the bitcell sizing study), `make trends` (the trends against the reference paper) and `make crossings` (the crossing corners) run outside CI and write doc/mc.md, doc/cell_study.md, doc/trends.md and doc/crossings.md.
 `make pictures` draws the layout pictures of the datasheet into doc/.
@@ -67,3 +67,4 @@ Each cell's schematic is xschem/CELL.sch, with its symbol beside it, and its gen
 | wakel_column16, wakel_column16_mux4 | layout/wakel_tile.tcl | benches/column.tcl with benches/bitline.sp and benches/colwrite.sp | 2.7 to 2.11 |
 | wakel_core16x16 | layout/wakel_tile.tcl, schematic written by xschem/wakel_core16x16.tcl | benches/decoder.tcl with benches/decoder.sp, as the decoder's load | 3.1 |
 | wakel_row_decoder | layout/wakel_row.tcl, schematic written by xschem/wakel_row_decoder_sch.tcl | benches/decoder.tcl with benches/decoder.sp; benches/compare_decoder.tcl; tests/test_row_decoder.tcl (logic of the tables) | 3.2 to 3.5 |
+| wakel_footer | layout/wakel_row.tcl | benches/standby.tcl with benches/standby.sp | 3.6 |
