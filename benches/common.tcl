@@ -322,6 +322,40 @@ proc subcircuitPorts {text cell} {
     return $found
 }
 
+# Lines of a subcircuit's body, continuations joined
+proc subcircuitBody {text cell} {
+    set body {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside} {
+            if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+                if {[info exists seen]} {
+                    error "the netlist defines $cell twice"
+                }
+                set seen 1
+                set inside 1
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {[regexp {^\+(.*)$} $line -> more] && [llength $body]} {
+            lset body end "[lindex $body end] [string trim $more]"
+            continue
+        }
+        lappend body $line
+    }
+    if {![info exists seen]} {
+        error "the netlist holds no .subckt $cell"
+    }
+    if {$inside} {
+        error "the netlist's .subckt $cell has no .ends"
+    }
+    return $body
+}
+
 # Inner nets of a cell, named as in its schematic, added to the ports of its
 # subcircuit so that a deck can drive them
 proc exposeNets {text cell nets} {

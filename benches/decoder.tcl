@@ -29,40 +29,6 @@ set supplyLimit 1e-6
 # Core netlist
 # ------------------------------------------------------------------------------
 
-# Lines of a subcircuit's body, continuations joined
-proc subcircuitBody {text cell} {
-    set body {}
-    set inside 0
-    foreach line [split $text \n] {
-        if {!$inside} {
-            if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
-                if {[info exists seen]} {
-                    error "the netlist defines $cell twice"
-                }
-                set seen 1
-                set inside 1
-            }
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            set inside 0
-            continue
-        }
-        if {[regexp {^\+(.*)$} $line -> more] && [llength $body]} {
-            lset body end "[lindex $body end] [string trim $more]"
-            continue
-        }
-        lappend body $line
-    }
-    if {![info exists seen]} {
-        error "the netlist holds no .subckt $cell"
-    }
-    if {$inside} {
-        error "the netlist's .subckt $cell has no .ends"
-    }
-    return $body
-}
-
 # The far end of each word line: the gate node of the access device on the
 # last column's bit line, which lies at the core's right edge. In a netlist
 # without wire resistance the word line is one node, its port.
