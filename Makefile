@@ -23,7 +23,7 @@ BUILT    := $(CELLS) $(TILES) $(COLUMN) $(STACKS) $(COLUMNS) $(CORE) $(ROWS)
 LAYOUTS  := $(BUILT:%=build/layout/%.gds)
 NETLISTS := $(BUILT:%=build/netlist/%.spice)
 
-.PHONY: all layout netlist views test unit signoff checks taps crosscheck pending mc study trends crossings pictures clean
+.PHONY: all layout netlist views test unit signoff checks taps crosscheck pending mc study trends crossings budget pictures clean
 .DELETE_ON_ERROR:
 
 all: layout netlist views
@@ -197,6 +197,13 @@ trends: layout netlist
 
 crossings: all
 	tclsh benches/crossings.tcl -j 2
+
+# ------------------------------------------------------------------------------
+# Leakage budget of the tile, outside CI
+# ------------------------------------------------------------------------------
+
+budget: all
+	tclsh benches/leakage_budget.tcl
 
 # ------------------------------------------------------------------------------
 # Layout pictures of the datasheet

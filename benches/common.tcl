@@ -159,6 +159,20 @@ proc commitOf {{dirtyMark -dirty}} {
     return $commit
 }
 
+# A figure that a run printed exactly once as "name = value", which must be
+# a positive number
+proc readFigure {path name} {
+    set values [regexp -all -line -inline "^$name = (\\S+)\$" [readText $path]]
+    if {[llength $values] != 2} {
+        error "$path prints $name [expr {[llength $values] / 2}] times, where once was expected"
+    }
+    set value [lindex $values 1]
+    if {![finiteNumber $value] || $value <= 0} {
+        error "$path prints $name = '$value', which is not a positive number"
+    }
+    return $value
+}
+
 # Runs a command, echoing its output. Returns its exit status and lines.
 proc runEchoed {command} {
     puts [join $command]

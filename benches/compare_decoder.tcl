@@ -391,18 +391,6 @@ proc addCapacitance {caps node farads} {
 # Main
 # ------------------------------------------------------------------------------
 
-proc readFigure {path name} {
-    set values [regexp -all -line -inline "^$name = (\\S+)\$" [readText $path]]
-    if {[llength $values] != 2} {
-        error "$path prints $name [expr {[llength $values] / 2}] times, where once was expected"
-    }
-    set value [lindex $values 1]
-    if {![finiteNumber $value] || $value <= 0} {
-        error "$path prints $name = '$value', which is not a positive number"
-    }
-    return $value
-}
-
 proc main {} {
     global config out corner agreement argv
     set command [list signoff sim $config wordline --corner $corner {*}$argv]

@@ -14,7 +14,7 @@ On a fresh machine with the tools below, two commands build and test the library
 `make` builds every layout, netlist and view under build/.
 `make test` runs the unit tests of the project's own scripts, then `signoff run` on signoff/wakel_bitcell.toml (the bitcell and its tile), signoff/wakel_column.toml (the column periphery and the 16-row columns) and signoff/wakel_array.toml (the tile's core and row decoder), then the project's own checks (tap distance, tap-strip ports, probe labels of the columns, margin agreement) and the second-method comparisons.
 `make pending` prints the open items of signoff/pending.
-`make mc` (the 500-sample Monte Carlo), `make study` (the bitcell sizing study), `make trends` (the trends against the reference paper) and `make crossings` (the crossing corners) run outside CI and write doc/mc.md, doc/cell_study.md, doc/trends.md and doc/crossings.md.
+`make mc` (the 500-sample Monte Carlo), `make study` (the bitcell sizing study), `make trends` (the trends against the reference paper), `make crossings` (the crossing corners) and `make budget` (the tile's standby leakage by block) run outside CI and write doc/mc.md, doc/cell_study.md, doc/trends.md, doc/crossings.md and doc/leakage.md.
 `make pictures` draws the layout pictures of the datasheet into doc/.
 .ci/run installs the Debian packages that are missing, calls `make test` with an empty HOME and prints the open items at the end.
 
@@ -63,7 +63,7 @@ Each cell's schematic is xschem/CELL.sch, with its symbol beside it, and its gen
 | wakel_array4x4 | layout/wakel_tile.tcl | checks/tap_distance.py | 1.11 |
 | wakel_precharge, wakel_column_mux2, wakel_column_mux4, wakel_write_driver | layout/wakel_column.tcl | through the columns | 2.1 to 2.5 |
 | wakel_sense_amp | layout/wakel_column.tcl | benches/sense.tcl with benches/sense.sp | 2.6 |
-| wakel_periphery, wakel_periphery4 | layout/wakel_column.tcl | through the columns | 2.1, 2.3 |
+| wakel_periphery, wakel_periphery4 | layout/wakel_column.tcl | through the columns; benches/budget.tcl with benches/budget.sp (standby leakage of wakel_periphery) | 2.1, 2.3 |
 | wakel_column16, wakel_column16_mux4 | layout/wakel_tile.tcl | benches/column.tcl with benches/bitline.sp and benches/colwrite.sp | 2.7 to 2.11 |
-| wakel_core16x16 | layout/wakel_tile.tcl, schematic written by xschem/wakel_core16x16.tcl | benches/decoder.tcl with benches/decoder.sp, as the decoder's load | 3.1 |
-| wakel_row_decoder | layout/wakel_row.tcl, schematic written by xschem/wakel_row_decoder_sch.tcl | benches/decoder.tcl with benches/decoder.sp; benches/compare_decoder.tcl; tests/test_row_decoder.tcl (logic of the tables) | 3.2 to 3.5 |
+| wakel_core16x16 | layout/wakel_tile.tcl, schematic written by xschem/wakel_core16x16.tcl | benches/decoder.tcl with benches/decoder.sp, as the decoder's load; benches/budget.tcl with benches/budget.sp (standby leakage) | 3.1 |
+| wakel_row_decoder | layout/wakel_row.tcl, schematic written by xschem/wakel_row_decoder_sch.tcl | benches/decoder.tcl with benches/decoder.sp; benches/compare_decoder.tcl; tests/test_row_decoder.tcl (logic of the tables); benches/budget.tcl with benches/budget.sp (standby leakage) | 3.2 to 3.5 |
