@@ -180,7 +180,7 @@ proc writeDocument {commit date runs seconds supply gmin} {
         append text "| $label | [picoamperes [dict get $runs wakel_array $cool $name]] | [picoamperes [dict get $runs wakel_array $hot $name]] |\n"
     }
     set bits [dict get $blocks $core units]
-    append text "| one bitcell | [format %.3f [expr {[dict get $runs wakel_array $cool core_pa] / $bits}]] | [format %.3f [expr {[dict get $runs wakel_array $hot core_pa] / $bits}]] |\n"
+    append text "| one bitcell | [picoamperes [expr {[dict get $runs wakel_array $cool core_pa] / $bits}]] | [picoamperes [expr {[dict get $runs wakel_array $hot core_pa] / $bits}]] |\n"
 
     # gmin
     append text "\n## 4. gmin\n\n"
