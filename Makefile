@@ -167,6 +167,7 @@ crosscheck: all
 	tclsh benches/compare_offset.tcl
 	tclsh benches/compare_bitline.tcl
 	tclsh benches/compare_decoder.tcl
+	tclsh benches/compare_standby.tcl
 	tclsh benches/repeat_sample.tcl
 
 # ------------------------------------------------------------------------------
