@@ -14,7 +14,6 @@ VPWR vpwr 0 {vdd}
 VPB  vpb  0 {vdd}
 VBL  vbl  0 {vdd}
 VFP  vfp  0 {vdd}
-VSS  vss  0 0
 
 .csparam step    = {step}
 .csparam finish  = {finish}

@@ -175,13 +175,13 @@ proc sweepText {body footerPorts footerBody} {
     return $text
 }
 
-proc footerNets {ports vgndv stby} {
+proc footerNets {ports vgndv stby {ground vss}} {
     set nets {}
     foreach port $ports {
         switch [string toupper $port] {
             STBY  { lappend nets $stby }
             VGNDV { lappend nets $vgndv }
-            VGND  { lappend nets vss }
+            VGND  { lappend nets $ground }
             VPWR  { lappend nets vfp }
             default { error "the footer has a port $port that the bench does not drive" }
         }
@@ -286,7 +286,7 @@ proc coreText {corePorts footerPorts ground coreBody footerBody {card .ic}} {
     if {$tied} {
         set text [string map {" vgndv " " 0 "} $text]
     } else {
-        append text "xfooter [footerNets $footerPorts vgndv stby] wakel_footer\n"
+        append text "xfooter [footerNets $footerPorts vgndv stby 0] wakel_footer\n"
         lappend levels vgndv $ground vfp "{vdd}" stby "{vdd}" wlread 0
         foreach node [bodyNodes $footerBody] {
             if {$node in [string tolower $footerPorts]} continue
@@ -308,19 +308,11 @@ proc cellProbes {} {
 }
 
 proc coreProbes {} {
-    return [concat {v(vpwr) v(vgndv) v(stby) v(wlread) i(vpwr) i(vpb) i(vbl) i(vss) i(vfp)} [cellProbes]]
+    return [concat {v(vpwr) v(vgndv) v(stby) v(wlread) i(vpwr) i(vpb) i(vbl)} [cellProbes]]
 }
 
 proc tiedProbes {} {
     return [concat {v(vpwr) i(vpwr) i(vpb) i(vbl)} [cellProbes]]
-}
-
-# Current that VGNDV passes through the footer: what leaves it on VGND less
-# what its gate driver draws from its own supply. A floating ammeter on
-# VGNDV stopped the runs at -40 C, where its current is a few pA.
-proc footerCurrent {traces at} {
-    set times [trace $traces time]
-    return [expr {[valueAt $times [trace $traces i(vss)] $at] + [valueAt $times [trace $traces i(vfp)] $at]}]
 }
 
 # Current that the array's supplies deliver, VPWR, the n-well and the bit
@@ -438,7 +430,7 @@ proc coreFigures {traces ground supply} {
     set bounce [peak $times $ground_v $read $finish]
 
     return [dict create settled $settled drift $drift lost $lost \
-        standby [supplyCurrent $traces $wake] footer [footerCurrent $traces $wake] \
+        standby [supplyCurrent $traces $wake] \
         wakeup [expr {$woken - $stby}] bounce $bounce]
 }
 
@@ -550,7 +542,7 @@ proc printFigures {folder supply coreJunctions footerJunctions} {
 
     set gmin [deckGmin $benchDir/standby.sp]
     set share [gminShare $gmin $supply [expr {$coreJunctions + $footerJunctions}] \
-        [list [dict get $figures standby] [dict get $figures footer] $tied]]
+        [list [dict get $figures standby] $tied]]
 
     foreach cell $lost {
         puts "note: $cell"
@@ -563,7 +555,6 @@ proc printFigures {folder supply coreJunctions footerJunctions} {
     puts [format "bounce_mv = %.2f" [expr {1e3 * [dict get $figures bounce]}]]
     puts [format "standby_pa = %.4g" [expr {1e12 * [dict get $figures standby]}]]
     puts [format "tied_pa = %.4g" [expr {1e12 * $tied}]]
-    puts [format "footer_pa = %.4g" [expr {1e12 * [dict get $figures footer]}]]
     puts [format "drift_mv = %.4f" [expr {1e3 * [dict get $figures drift]}]]
     puts [format "gmin_share_pct = %.4f" [expr {100 * $share}]]
 }

@@ -151,7 +151,7 @@ proc coreTraces {{drift 0} {bounce 0.03} {early 0}} {
     lappend ground {2.3e-9 0} [list 2.4e-9 [expr {$bounce + $early}]] [list 2.8e-9 $bounce] {3.3e-9 0.02}
     set shapes [list v(vgndv) $ground \
         v(stby) {{0 1.8} {8e-10 1.8} {8.5e-10 0}} \
-        i(vpwr) {{0 -4e-11}} i(vpb) {{0 -5e-11}} i(vbl) {{0 -1e-11}} i(vss) {{0 1e-10}} i(vfp) {{0 -1e-11}}]
+        i(vpwr) {{0 -4e-11}} i(vpb) {{0 -5e-11}} i(vbl) {{0 -1e-11}}]
     set columns [dict create time $times]
     foreach {name corners} $shapes {
         dict set columns $name [lmap time $times {piecewise $corners $time}]
@@ -169,7 +169,6 @@ proc coreTraces {{drift 0} {bounce 0.03} {early 0}} {
 set figures [coreFigures [coreTraces] 0.3 1.8]
 expectNear core_settled {dict get $figures settled} 0.3 1e-12
 expectNear core_standby {dict get $figures standby} 1e-10 1e-20
-expectNear core_footer {dict get $figures footer} 9e-11 1e-20
 # STBY reaches 0.9 V at 825 ps, and VGNDV falls from 0.3 V at 850 ps to 0 at
 # 1250 ps, so it crosses 50 mV at 850 + 400 x 5 / 6 ps
 expectNear core_wakeup {dict get $figures wakeup} [expr {(850 + 400 * 5.0 / 6 - 825) * 1e-12}] 1e-15
@@ -191,7 +190,6 @@ expectRaise core_short {coreFigures $short 0.3 1.8} "before its plan"
 # ------------------------------------------------------------------------------
 
 expectNear supply_sum {supplyCurrent [coreTraces] 1e-9} 1e-10 1e-20
-expectNear footer_less_driver {footerCurrent [coreTraces] 1e-9} 9e-11 1e-20
 expectRaise supply_backwards {supplyCurrent [dict create time {0 1e-9} i(vpwr) {1e-11 1e-11} i(vpb) {0 0} i(vbl) {0 0}] 5e-10} \
     "positive current is expected"
 

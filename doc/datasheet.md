@@ -677,6 +677,102 @@ One fault is planted in a copy of the project by the array sign-off, and its res
 |---|---|---|---|
 | decoder_row_alias | the NAND2 of row 5 takes PA0, the line of row 4, in place of PA1, in generator and schematic alike, so DRC and LVS still pass | spec:decoder | caught at every corner: address 4 raises WL4 and WL5 together, and the bench stops between 10.51 and 10.83 ns with errors = 1 as a lower bound |
 
+### 3.6 Footer
+
+wakel_footer is the core's data-retention gated ground, as in the reference paper's data-retention gated-ground scheme (Implementation of SRAM Association to Enhance Leakage Current, section 2.5 and the conclusion).
+A footer nfet joins VGNDV to VGND while STBY is low, and a diode-connected clamp nfet, gate and drain on VGNDV, holds VGNDV above VGND once the footer is off.
+The footer's gate is driven from STBY by an inverter inside the cell, so the cell needs only STBY from the control.
+It is drawn by the row family's generator (layout/wakel_row.tcl), and its schematic is xschem/wakel_footer.sch.
+
+The cell is 2.31 um wide and 39.20 um high (90.55 um^2), the core's height, and abuts the core's right edge with the same bottom and top.
+It meets the core's VGNDV strap with a met3 strip over its full height at the shared edge, and every other layer stays far enough from that edge to clear the core's rails, word lines and n-well, which reach it.
+The width is set by the gate driver's n-well, which must stand 1.27 um from the core's wells.
+Five rows of p-taps tie the substrate to VGND and one n-tap ties the driver's n-well to VPWR.
+The footer's 48 fingers fill three segments between the p-tap rows, and the top 7 um of the cell is empty.
+In run S3-2F it passes drc, lvs (4 devices after the fingers merge, 4 ports), extraction with wire resistance (51 devices) and lef, and placed beside the core in a scratch cell it shows no error in Magic's full rules or the kit's KLayout deck, while the same pair with the footer moved 0.2 um into the core fails both. The tap check finds no point farther from a tap than 3.30 um in the n-well and 3.86 um in the substrate.
+
+The devices are given in the following table, every length being 0.15 um.
+
+| Device | Type | W (um) | Drain / gate / source |
+|---|---|---|---|
+| footer | nfet_01v8 | 60 (48 x 1.25) | VGNDV / GATE / VGND |
+| clamp | nfet_01v8 | 0.42 | VGNDV / VGNDV / VGND |
+| gate driver, pull-up | pfet_01v8 | 3.0 | GATE / STBY / VPWR |
+| gate driver, pull-down | nfet_01v8 | 1.0 | GATE / STBY / VGND |
+
+The ports of wakel_footer are given in the following table.
+
+| Port | Layer | Description |
+|---|---|---|
+| STBY | met2 | standby, active high, at the bottom edge |
+| VGNDV | met3 | virtual ground of the core, full height at the left edge |
+| VGND | met3 | ground and substrate, along the right side |
+| VPWR | met2 | supply of the gate driver, at the bottom edge |
+
+The footer's width is set in active mode.
+A read of a whole row draws every cell's read current through the footer, about 1 mA at ss, 125 C, so VGNDV rises by the footer's resistance times that current, and each cell's pull-down source rises with it.
+In run S3-2W, on the extracted core at ss with an ideal footer device and the bit lines held at the supply, a row's current fell from 0.987 mA to 0.960 mA with a 40 um footer (VGNDV 28 mV) and to 0.909 mA with 20 um (55 mV).
+The drawn 60 um footer holds the bounce under 30 mV at ss, 27.8 mV in run S3-2, which costs the read about 3 % of its current and a raised pull-down source of under 2 % of the supply.
+A wider footer gains little at that point, and it does not change the standby current, which the clamp sets (design review DR-22).
+
+The clamp is the smallest nfet of the kit, 0.42/0.15 um, because the smaller the clamp the higher VGNDV settles and the smaller the standby current.
+At fs, 125 C, where VGNDV settles highest, it still leaves 955 mV across the cells against a DRV of at most 450 mV, and the hold SNM there is 299.4 mV (section 3.7).
+
+### 3.7 Standby Bench
+
+The standby bench (benches/standby.tcl) holds the extracted core behind the extracted footer, both with wire resistance, at every corner.
+The core stores a checkerboard, the cell of row r and column c holding 1 where r + c is even, with every bit line, VPWR and the n-well at the supply, every word line and the substrate at 0 and STBY high.
+Its figures come from four runs, in the order that the following table gives.
+
+| Run | Deck | What it gives |
+|---|---|---|
+| settled VGNDV | benches/standby_sweep.sp | the four cells of one checkerboard tile, cut from the extracted core with their own wiring, and the footer, on a DC sweep of VGNDV in steps of 2 mV; VGNDV settles where the cells' current into it, each sample cell counted for a quarter of the core, equals what the footer and the clamp carry away, and every sample cell must hold its data up to there |
+| hold SNM in standby | benches/standby_hold.sp | the butterfly of cell 0,0 cut from the core, its pull-down sources at the settled VGNDV, reduced by benches/butterfly.tcl as the hold bench's curves are |
+| core behind the footer | benches/standby.sp | a transient of the whole core and footer that starts from every node's pattern level with VGNDV at the settled value; VGNDV may move by no more than 5 mV between 1 and 2 ns, every cell is checked at 2 ns, STBY falls at 2 ns, every cell is checked again at 3.5 ns, and then row 15 is read with its bit lines held at the supply until 4.5 ns |
+| core on ground | benches/standby_tied.sp | the operating point of the core alone with VGNDV on ground, from a nodeset of every node at its pattern level, with every cell checked |
+
+A cell counts as lost where its |Q - QB| is under half the voltage across it (the supply less VGNDV in standby) or has the wrong sign, and a cell within 10 % of Q = QB voids the run, because that is the metastable point of the operating point and not a lost bit.
+gmin's current is bounded by gmin times the supply times the count of junctions, two for each device of the core and the footer, and a bound over 1 % of the smallest current that the bench prints voids the run.
+The figures are errors (cells lost), vgnd_mv (VGNDV at 2 ns), leakage_ratio (the core's supply current with VGNDV on ground over that behind the footer, VPWR, the n-well and the bit lines counted), wakeup_ps (STBY at 50 % to VGNDV under 50 mV), hold_snm_standby_mv, bounce_mv (the highest VGNDV while row 15 is read), standby_pa, tied_pa, drift_mv and gmin_share_pct.
+
+Several choices of the bench come from working runs (run S3-2W).
+ngspice's operating point of the whole core from nodesets of the storage nodes, as the plan has it, fell back on gmin stepping at sf, -40 C whenever Newton failed, and the stepping settled every cell at Q = QB with VGNDV at 533 mV.
+With every node's level given instead, the core run needs no operating point and starts from the pattern.
+The settled VGNDV of the sample cells was within 1 mV of the operating point that ngspice found at tt (346.77 against 347.69 mV), and holding the whole core there took 2.7 % of the footer's current.
+The sweep stops 100 mV after the balance, because at -40 C Newton fails at most points above some 0.5 V and each such point costs a transient, and it runs without KLU, with which Newton failed at about half of the points at tt.
+The footer and the sample cells each get a nodeset of every node, because at ff, -40 C the footer alone needed gmin stepping and took the cells to Q = QB with it.
+STBY and the read word line are driven as current sources into 1 ohm, because a voltage source on a gate, whose current is some 1e-17 A, stopped Newton once the time step grew. For the same reason the footer's VGND is ground itself, without an ammeter, because at sf, -40 C in run S3-2C a 0 V source there stopped Newton at the first time point.
+A largest time step of 50 ps moved the wake-up time by 0.13 % and the bounce by 0.01 % against 10 ps at tt.
+
+The figures of the standby bench at every corner in run S3-2 are given in the following table.
+The retention row is met at every corner, and the footer_leakage stretch row at tt.
+
+| Corner | Errors | VGNDV (mV) | Leakage ratio | Standby (pA) | VGNDV on ground (pA) | Wake-up (ps) | Hold SNM in standby (mV) | Bounce (mV) | Drift (mV) | gmin share (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 346.77 | 8.962 | 91.76 | 822.3 | 325.15 | 628.15 | 36.82 | 0.000 | 0.0063 |
+| ss | 0 | 484.05 | 1.417 | 17940 | 25420 | 473.02 | 482.75 | 27.81 | 0.002 | 0.0000 |
+| ff | 0 | 400.51 | 15.513 | 101.3 | 1572 | 265.18 | 653.38 | 47.84 | 0.000 | 0.0062 |
+| sf | 0 | 294.79 | 16.825 | 11.77 | 198.0 | 427.34 | 477.85 | 33.83 | 0.000 | 0.0437 |
+| fs | 0 | 665.05 | 1.324 | 230200 | 304900 | 481.05 | 299.42 | 27.79 | 0.002 | 0.0000 |
+
+The leakage ratio falls to 1.3 and 1.4 at 125 C, because the clamp conducts far more when hot and holds VGNDV where the cells' leakage has fallen by only a quarter to a third. At fs the footer and the clamp carry 223 of the core's 230 nA in standby, and at ss 10.7 of 17.9 nA, the rest leaving through the substrate, which the footer does not gate.
+The gate driver's pull-up, off in standby, leaks 543 pA at tt, six times the core's own standby current behind the footer.
+The greatest wake-up time over the corners is 481.05 ps at fs, so the published wake-up time is 500 ps, and the tile's wake-up bench, which reads at exactly that time, comes with the tile.
+
+### 3.8 Second Method of the Standby State
+
+`make crosscheck` runs benches/compare_standby.tcl on the standby bench's run folder at fs, 125 C, where VGNDV settles within microseconds.
+A transient of 50 us starts from the active state, every node at its pattern level and VGNDV on ground, with the footer off, and VGNDV rises through the cells' leakage alone.
+VGNDV may move by no more than 1 mV over the last fifth of the run, and its final value and the leakage ratio from the final supply current must agree with the bench within 10 %.
+In run S3-2X VGNDV reached 665.07 mV against 665.05 mV from the bench (ratio 1.000), and the leakage ratio 1.310 against 1.324 (ratio 0.990).
+
+### 3.9 Leakage Budget
+
+The standby current of the tile's blocks, each from the operating point of its extracted layout at tt before the footer was drawn, is reported in doc/leakage.md, generated by `make budget` (benches/leakage_budget.tcl with the budget bench, benches/budget.tcl) in run S3-2B.
+At 27 C the decoder draws 30.65 nA, 86.8 % of the tile's 35.3 nA, the eight peripheries 3.84 nA (10.9 %) and the core with VGNDV on ground 0.82 nA (2.3 %), and at 125 C the shares are almost the same.
+The decoder's word-line drivers are not gated, and each row's driver leaks about 37 times its 16 cells, so the footer saves 0.73 nA of the tile's 35.3 nA at tt, 27 C, and its own gate driver leaks 0.54 nA of that back.
+The budget bench runs at gmin 2e-19, because at 1e-18 the bound of gmin's current passed 1 % of the core's bit-line current at ff and sf, -40 C.
+
 ## 4. Runs
 
 Every figure of this datasheet names one of the runs in the following table.
@@ -712,6 +808,12 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S3-1X | `taskset -c 4,5 tclsh benches/compare_decoder.tcl` | 75d29c0 | both edges within 30 %: rising 0.975, falling 1.022 |
 | S3-1C | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 75d29c0 | passed in 2498 s: 606 unit cases and the listed miss of the second method, bitcell sign-off SIGNOFF OPEN, column sign-off SIGNOFF PASS, array sign-off SIGNOFF OPEN only through listed rows with wakel_core16x16 and wakel_row_decoder passing drc, lvs, pex and lef, decoder met at every corner and decoder_row_alias caught; tap check of the core and the decoder passed; every second method within its limit, the listed margin miss |
 | S3-1F | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2f2ace8 | passed in 2594 s with the same results as run S3-1C; array rows 992 s and fault 306 s |
+| S3-2W | working runs at every corner: ngspice by hand on the extracted core with ideal footer devices (operating points from nodesets, VGNDV held by a source, DC sweeps, transients from held and from given levels, with and without KLU and with largest steps of 10, 25 and 50 ps), and on the decks of the standby bench in its run folders | layouts of bfbcb8b, benches before a9be58c | the choices of section 3.7 |
+| S3-2F | `taskset -c 4,5 signoff run signoff/wakel_array.toml` with the layout groups only, and the footer placed beside the core by a script outside the repository, checked by Magic's full rules and the kit's KLayout deck | b2153f2 | wakel_footer passes drc, lvs, pex, lef and the rebuilt check; the pair shows no error |
+| S3-2B | `make budget` | 8af183d | doc/leakage.md |
+| S3-2 | `taskset -c 2,3 signoff sim signoff/wakel_array.toml standby --out build/signoff/s32`, while run S3-2C used cores 0 and 1 | a9be58c | retention met at every corner, footer_leakage 8.962 at tt, 414 s |
+| S3-2X | `taskset -c 2,3 tclsh benches/compare_standby.tcl build/signoff/s32/spec/standby/fs` | a9be58c | VGNDV ratio 1.000, leakage ratio 0.990, within 10 % |
+| S3-2C1 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | a9be58c | failed: array sign-off SIGNOFF FAIL, because the standby bench at sf stopped at its first time point with the footer's VGND on a 0 V source; stopped by hand after the verdict |
 
 ## 5. Budget
 
@@ -738,3 +840,9 @@ The faulty copy costs about a third of that, because its runs stop at the fifth 
 The DRC, LVS, extraction and LEF checks of both cells took 19 s, and the second method of the word line 110 s in run S3-1X.
 The whole of .ci/run took 2498 s on 2 cores on a clean clone at commit 75d29c0 with an empty HOME (run S3-1C), while another run shared the machine for its first ten minutes, and 2594 s alone at commit 2f2ace8 (run S3-1F).
 The remaining stage-3 benches on the core and the tile must therefore fit into some 16 minutes, and the footer's standby bench and the window slice are to be measured against that before the tile is drawn (design review DR-25).
+
+The standby bench adds five corners to the array sign-off, each a sweep of four cells and the footer, a butterfly, a transient of the whole core and footer over 4.5 ns and an operating point of the core on ground.
+It took 414 s on 2 cores in run S3-2, while run S3-2C used the other two, against some 77 s for one corner at tt alone in run S3-2W, and the cold corners take longest, where the core's operating point on ground and the transient's start need most iterations.
+The long transient of the second method took 33 s in run S3-2X.
+The budget bench is run only by `make budget`, because no row uses it and signoff runs no such bench.
+CI_TIME
