@@ -48,7 +48,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - high
      - The settled VGNDV is found from four cells cut from the extracted core and the extracted footer, the core run starts there with every node set to its pattern level, every cell is checked, and a run whose VGNDV moves by more than 5 mV is voided.
      - benches/standby.tcl at every corner (vgnd_mv, drift_mv, errors); benches/compare_standby.tcl, a 50 us transient from the active state at fs, 125 C
-     - answered: VGNDV 294.8 to 665.1 mV over the five corners with no cell lost and drift under 0.01 mV in run S3-2; the long transient settles within 0.01 % of the bench's VGNDV and 1.0 % of its leakage ratio in run S3-2X. The read-back through the periphery comes with the tile (build:bench:wakeup)
+     - answered: VGNDV 294.8 to 665.1 mV over the five corners with no cell lost and drift under 0.01 mV in runs S3-2 and S3-2C; the long transient settles within 0.01 % of the bench's VGNDV and 1.0 % of its leakage ratio in run S3-2X. The read-back through the periphery comes with the tile (build:bench:wakeup)
    * - DR-5
      - A missed fault cannot be listed under the lock.
      - medium
@@ -78,7 +78,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - medium
      - The budget is a count of runs times a cost measured on 2 cores, and the decks load the models as the sign-off's header does.
      - the 2-core wall time of each stage's sign-off and of .ci/run, in Wakel Datasheet, section 5
-     - answered at each landing: 183 s (S1-1), 578 s (S1-2), 405 s (S1-3) and 518 s (S2-R) for the bitcell sign-off, 92 s (S2-1) and 489 s (S2-2) for the column sign-off, 1125 s for the whole of .ci/run in run S2-RC, 2498 s in run S3-1C with the array sign-off of the core and the decoder (1283 s), and 2594 s in run S3-1F; the later stage-3 landings remain
+     - answered at each landing: 183 s (S1-1), 578 s (S1-2), 405 s (S1-3) and 518 s (S2-R) for the bitcell sign-off, 92 s (S2-1) and 489 s (S2-2) for the column sign-off, 1125 s for the whole of .ci/run in run S2-RC, 2498 s in run S3-1C with the array sign-off of the core and the decoder (1283 s), 2594 s in run S3-1F, and 2743 s in run S3-2C with the footer's standby bench; the later stage-3 landings remain
    * - DR-10
      - The footer leakage ratio is capped by the periphery and by gmin.
      - medium
@@ -156,7 +156,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - high
      - The footer's width is set by the active-mode bounce of VGNDV and the clamp by the standby figures; the operating point starts from nodesets with VGNDV near its settled value, and every cell's Q minus QB is checked after it.
      - the standby bench at every corner (vgnd_mv, errors, leakage_ratio, bounce_mv), with its 125 C figure against a long transient; tests/test_standby.tcl refuses a cell near Q = QB
-     - answered: footer 60 um for a bounce of 27.8 mV at ss, clamp 0.42/0.15 um for a leakage ratio of 8.96 at tt, no cell lost at any corner in run S3-2. ngspice's own operating point from nodesets of the storage nodes still landed on Q = QB at sf, -40 C in run S3-2W, so the core run starts from every node's level without one
+     - answered: footer 60 um for a bounce of 27.8 mV at ss, clamp 0.42/0.15 um for a leakage ratio of 8.96 at tt, no cell lost at any corner in runs S3-2 and S3-2C. ngspice's own operating point from nodesets of the storage nodes still landed on Q = QB at sf, -40 C in run S3-2W, so the core run starts from every node's level without one
    * - DR-23
      - The sense latch is released as the precharge ends, so a read after a read of opposite data fails.
      - high
@@ -174,7 +174,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - high
      - Every transient and extraction is counted, the window slice is timed before the tile is drawn, and the pattern and standby transients run on a trimmed tile where the plan passes the limit.
      - the 2-core wall time of the decoder bench, of the window slice and of CI at each stage-3 landing
-     - decoder answered: the decoder bench on the whole extracted core took 948 s at five corners and its fault copy 307 s on 2 cores in run S3-1C, with every coupling of the core but those between word lines grounded and 15 ps steps (Wakel Datasheet, section 5). The window slice and the tile's planned time remain for stage 3, part 3
+     - decoder answered: the decoder bench on the whole extracted core took 948 s at five corners and its fault copy 307 s on 2 cores in run S3-1C, with every coupling of the core but those between word lines grounded and 15 ps steps (Wakel Datasheet, section 5). The standby bench at five corners added about 3 minutes to the array's rows (1147 s in run S3-2C), and .ci/run took 2743 s. The window slice and the tile's planned time remain for stage 3, part 3
    * - DR-26
      - The Liberty cannot be rebuilt in CI, so a drifted clock-to-output passes.
      - high

@@ -712,7 +712,7 @@ The ports of wakel_footer are given in the following table.
 The footer's width is set in active mode.
 A read of a whole row draws every cell's read current through the footer, about 1 mA at ss, 125 C, so VGNDV rises by the footer's resistance times that current, and each cell's pull-down source rises with it.
 In run S3-2W, on the extracted core at ss with an ideal footer device and the bit lines held at the supply, a row's current fell from 0.987 mA to 0.960 mA with a 40 um footer (VGNDV 28 mV) and to 0.909 mA with 20 um (55 mV).
-The drawn 60 um footer holds the bounce under 30 mV at ss, 27.8 mV in run S3-2, which costs the read about 3 % of its current and a raised pull-down source of under 2 % of the supply.
+The drawn 60 um footer holds the bounce under 30 mV at ss, 27.8 mV in run S3-2C, which costs the read about 3 % of its current and a raised pull-down source of under 2 % of the supply.
 A wider footer gains little at that point, and it does not change the standby current, which the clamp sets (design review DR-22).
 
 The clamp is the smallest nfet of the kit, 0.42/0.15 um, because the smaller the clamp the higher VGNDV settles and the smaller the standby current.
@@ -741,18 +741,18 @@ With every node's level given instead, the core run needs no operating point and
 The settled VGNDV of the sample cells was within 1 mV of the operating point that ngspice found at tt (346.77 against 347.69 mV), and holding the whole core there took 2.7 % of the footer's current.
 The sweep stops 100 mV after the balance, because at -40 C Newton fails at most points above some 0.5 V and each such point costs a transient, and it runs without KLU, with which Newton failed at about half of the points at tt.
 The footer and the sample cells each get a nodeset of every node, because at ff, -40 C the footer alone needed gmin stepping and took the cells to Q = QB with it.
-STBY and the read word line are driven as current sources into 1 ohm, because a voltage source on a gate, whose current is some 1e-17 A, stopped Newton once the time step grew. For the same reason the footer's VGND is ground itself, without an ammeter, because at sf, -40 C in run S3-2C a 0 V source there stopped Newton at the first time point.
+STBY and the read word line are driven as current sources into 1 ohm, because a voltage source on a gate, whose current is some 1e-17 A, stopped Newton once the time step grew. For the same reason the footer's VGND is ground itself, without an ammeter, because at sf, -40 C in run S3-2C1 a 0 V source there stopped Newton at the first time point.
 A largest time step of 50 ps moved the wake-up time by 0.13 % and the bounce by 0.01 % against 10 ps at tt.
 
-The figures of the standby bench at every corner in run S3-2 are given in the following table.
+The figures of the standby bench at every corner in run S3-2C are given in the following table, and run S3-2, on the commit before the footer's ground lost its ammeter, gave the same within 0.1 %.
 The retention row is met at every corner, and the footer_leakage stretch row at tt.
 
 | Corner | Errors | VGNDV (mV) | Leakage ratio | Standby (pA) | VGNDV on ground (pA) | Wake-up (ps) | Hold SNM in standby (mV) | Bounce (mV) | Drift (mV) | gmin share (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 346.77 | 8.962 | 91.76 | 822.3 | 325.15 | 628.15 | 36.82 | 0.000 | 0.0063 |
+| tt | 0 | 346.77 | 8.956 | 91.82 | 822.3 | 325.15 | 628.15 | 36.82 | 0.000 | 0.0062 |
 | ss | 0 | 484.05 | 1.417 | 17940 | 25420 | 473.02 | 482.75 | 27.81 | 0.002 | 0.0000 |
-| ff | 0 | 400.51 | 15.513 | 101.3 | 1572 | 265.18 | 653.38 | 47.84 | 0.000 | 0.0062 |
-| sf | 0 | 294.79 | 16.825 | 11.77 | 198.0 | 427.34 | 477.85 | 33.83 | 0.000 | 0.0437 |
+| ff | 0 | 400.51 | 15.511 | 101.3 | 1572 | 265.18 | 653.38 | 47.84 | 0.000 | 0.0062 |
+| sf | 0 | 294.79 | 16.830 | 11.77 | 198 | 427.34 | 477.85 | 33.83 | 0.000 | 0.0437 |
 | fs | 0 | 665.05 | 1.324 | 230200 | 304900 | 481.05 | 299.42 | 27.79 | 0.002 | 0.0000 |
 
 The leakage ratio falls to 1.3 and 1.4 at 125 C, because the clamp conducts far more when hot and holds VGNDV where the cells' leakage has fallen by only a quarter to a third. At fs the footer and the clamp carry 223 of the core's 230 nA in standby, and at ss 10.7 of 17.9 nA, the rest leaving through the substrate, which the footer does not gate.
@@ -811,9 +811,10 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S3-2W | working runs at every corner: ngspice by hand on the extracted core with ideal footer devices (operating points from nodesets, VGNDV held by a source, DC sweeps, transients from held and from given levels, with and without KLU and with largest steps of 10, 25 and 50 ps), and on the decks of the standby bench in its run folders | layouts of bfbcb8b, benches before a9be58c | the choices of section 3.7 |
 | S3-2F | `taskset -c 4,5 signoff run signoff/wakel_array.toml` with the layout groups only, and the footer placed beside the core by a script outside the repository, checked by Magic's full rules and the kit's KLayout deck | b2153f2 | wakel_footer passes drc, lvs, pex, lef and the rebuilt check; the pair shows no error |
 | S3-2B | `make budget` | 8af183d | doc/leakage.md |
-| S3-2 | `taskset -c 2,3 signoff sim signoff/wakel_array.toml standby --out build/signoff/s32`, while run S3-2C used cores 0 and 1 | a9be58c | retention met at every corner, footer_leakage 8.962 at tt, 414 s |
+| S3-2 | `taskset -c 2,3 signoff sim signoff/wakel_array.toml standby --out build/signoff/s32`, while run S3-2C1 used cores 0 and 1 | a9be58c | retention met at every corner, footer_leakage 8.962 at tt, 414 s |
 | S3-2X | `taskset -c 2,3 tclsh benches/compare_standby.tcl build/signoff/s32/spec/standby/fs` | a9be58c | VGNDV ratio 1.000, leakage ratio 0.990, within 10 % |
 | S3-2C1 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | a9be58c | failed: array sign-off SIGNOFF FAIL, because the standby bench at sf stopped at its first time point with the footer's VGND on a 0 V source; stopped by hand after the verdict |
+| S3-2C | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 5ce3c53 | passed in 2743 s: 784 unit cases and the listed miss, bitcell sign-off SIGNOFF OPEN, column SIGNOFF PASS, array SIGNOFF OPEN only through listed rows with wakel_footer passing drc, lvs, pex and lef, retention met at every corner and footer_leakage 8.956 at tt; every own check and second method within its limit, the standby comparison 1.000 and 0.990 |
 
 ## 5. Budget
 
@@ -842,7 +843,7 @@ The whole of .ci/run took 2498 s on 2 cores on a clean clone at commit 75d29c0 w
 The remaining stage-3 benches on the core and the tile must therefore fit into some 16 minutes, and the footer's standby bench and the window slice are to be measured against that before the tile is drawn (design review DR-25).
 
 The standby bench adds five corners to the array sign-off, each a sweep of four cells and the footer, a butterfly, a transient of the whole core and footer over 4.5 ns and an operating point of the core on ground.
-It took 414 s on 2 cores in run S3-2, while run S3-2C used the other two, against some 77 s for one corner at tt alone in run S3-2W, and the cold corners take longest, where the core's operating point on ground and the transient's start need most iterations.
+It took 414 s on 2 cores in run S3-2, while run S3-2C1 used the other two, against some 77 s for one corner at tt alone in run S3-2W, and the cold corners take longest, where the core's operating point on ground and the transient's start need most iterations.
 The long transient of the second method took 33 s in run S3-2X.
 The budget bench is run only by `make budget`, because no row uses it and signoff runs no such bench.
-CI_TIME
+In run S3-2C the array sign-off's rows took 1147 s, the decoder_row_alias copy 321 s and the checks of the three cells 19 s, and the whole of .ci/run took 2743 s on 2 cores on a clean clone at commit 5ce3c53 with an empty HOME, 857 s under the limit of 60 minutes, which leaves the window slice of stage 3, part 3 some 14 minutes.
