@@ -172,25 +172,6 @@ proc deviceCount {text cell} {
     return $count
 }
 
-# The gmin of a deck's .options, which must set it exactly once
-proc deckGmin {text} {
-    set found {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*\.options?\s} $line]} continue
-        foreach {- value} [regexp -all -inline -nocase {\mgmin\s*=\s*(\S+)} $line] {
-            lappend found $value
-        }
-    }
-    if {[llength $found] != 1} {
-        error "the deck sets gmin [llength $found] times, where once was expected"
-    }
-    set value [lindex $found 0]
-    if {![finiteNumber $value] || $value <= 0} {
-        error "the deck sets gmin to '$value'"
-    }
-    return $value
-}
-
 # ------------------------------------------------------------------------------
 # Reduction
 # ------------------------------------------------------------------------------

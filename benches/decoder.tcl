@@ -98,11 +98,6 @@ proc groundStatic {text} {
     return [join $result \n]
 }
 
-# Checkerboard: the cell of row r, column c holds 1 when r + c is even
-proc cellData {row column} {
-    return [expr {($row + $column) % 2 == 0}]
-}
-
 # ------------------------------------------------------------------------------
 # Instances
 # ------------------------------------------------------------------------------

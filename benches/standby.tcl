@@ -46,11 +46,6 @@ set plan {
 # Pattern
 # ------------------------------------------------------------------------------
 
-# Checkerboard: the cell of row r, column c holds 1 when r + c is even
-proc cellData {row column} {
-    return [expr {($row + $column) % 2 == 0}]
-}
-
 proc storageNodes {} {
     global rows columns
     set nodes {}
@@ -141,7 +136,8 @@ proc sweepText {body footerPorts footerBody} {
     foreach cell [sampleCells] {
         lassign $cell row column
         set name standby_cell_${row}_$column
-        append text [carveCell $body $row $column $name]
+        set cut [carveCell $body $row $column $name]
+        append text $cut
         set q q$row$column
         set qb qb$row$column
         append text "xc$row$column vbl vbl 0 $q $qb vpwr g$row$column vpb 0 $name\n"
@@ -153,7 +149,7 @@ proc sweepText {body footerPorts footerBody} {
         set low [expr {[cellData $row $column] ? "0" : "{vdd}"}]
         append text ".nodeset v($q)=$high v($qb)=$low\n"
         set pieces {}
-        foreach line [lrange [split [carveCell $body $row $column $name] \n] 1 end] {
+        foreach line [lrange [split $cut \n] 1 end] {
             foreach node [lrange [words $line] 1 4] {
                 if {[string match *__* $node]} { lappend pieces $node }
             }
@@ -454,15 +450,6 @@ proc holdMargin {path} {
     return [lindex $values 1]
 }
 
-# gmin of a deck template's .options line
-proc deckGmin {path} {
-    set found [regexp -all -line -inline {^\.options .*\mgmin=(\S+)} [readText $path]]
-    if {[llength $found] != 2 || ![finiteNumber [lindex $found 1]]} {
-        error "$path sets gmin not exactly once on an .options line"
-    }
-    return [lindex $found 1]
-}
-
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -540,7 +527,7 @@ proc printFigures {folder supply coreJunctions footerJunctions} {
         lappend lost "with VGNDV on ground $cell"
     }
 
-    set gmin [deckGmin $benchDir/standby.sp]
+    set gmin [deckGmin [readText $benchDir/standby.sp]]
     set share [gminShare $gmin $supply [expr {$coreJunctions + $footerJunctions}] \
         [list [dict get $figures standby] $tied]]
 

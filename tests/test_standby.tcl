@@ -208,8 +208,8 @@ expectRaise junction_none {junctions {{R1 a b 10}}} "no MOS device"
 # Files
 # ------------------------------------------------------------------------------
 
-expectReturn deck_gmin {deckGmin benches/standby.sp} 1e-18
-expectRaise deck_gmin_twice {deckGmin $cases/options_twice.sp} "not exactly once"
+expectReturn deck_gmin {deckGmin [readText benches/standby.sp]} 1e-18
+expectRaise deck_gmin_twice {deckGmin [readText $cases/options_twice.sp]} "sets gmin 2 times"
 expectReturn hold_margin {holdMargin $cases/butterfly_good.log} 628.150
 expectRaise hold_margin_missing {holdMargin $cases/butterfly_none.log} "no single snm_mv"
 expectRaise hold_margin_garbled {holdMargin $cases/butterfly_garbled.log} "no single snm_mv"
