@@ -643,8 +643,9 @@ The row decoder is met at every corner.
 | sf | 0 | 808.24 | 563.38 | 169.13 | 124.18 |
 | fs | 0 | 578.46 | 490.62 | 162.04 | 139.61 |
 
-The delay from WLEN is greatest at sf, -40 C and 1.62 V, which fits the slow nfets that pull the NAND gates down on the rising path.
-The word line reaches 90 % about 880 ps after WLEN there, inside the bench's 1.2 ns enable, and the control of a later part must hold WLEN at least that long.
+Among the five corners of the table, the delay from WLEN is greatest at sf, -40 C and 1.62 V, which fits the slow nfets that pull the NAND gates down on the rising path.
+The word line reaches 90 % about 880 ps after WLEN there, inside the bench's 1.2 ns enable.
+The crossing corners are not run, and the decoder is slower at ss, -40 C and 1.62 V (delay 939.65 ps and rise 172.51 ps in run S3-2D, so 90 % about 1.03 ns after WLEN), so 880 ps is no bound for the control's WLEN.
 
 ### 3.4 Second Method
 
@@ -733,7 +734,7 @@ Its figures come from four runs, in the order that the following table gives.
 
 A cell counts as lost where its |Q - QB| is under half the voltage across it (the supply less VGNDV in standby) or has the wrong sign, and a cell within 10 % of Q = QB voids the run, because that is the metastable point of the operating point and not a lost bit.
 gmin's current is bounded by gmin times the supply times the count of junctions, two for each device of the core and the footer, and a bound over 1 % of the smallest current that the bench prints voids the run.
-The figures are errors (cells lost), vgnd_mv (VGNDV at 2 ns), leakage_ratio (the core's supply current with VGNDV on ground over that behind the footer, VPWR, the n-well and the bit lines counted), wakeup_ps (STBY at 50 % to VGNDV under 50 mV), hold_snm_standby_mv, bounce_mv (the highest VGNDV while row 15 is read), standby_pa, tied_pa, drift_mv and gmin_share_pct.
+The figures are errors (cells lost), vgnd_mv (VGNDV at 2 ns), leakage_ratio (the core's supply current with VGNDV on ground over that behind the footer, VPWR, the n-well and the bit lines counted, the footer cell's own supply left out), wakeup_ps (STBY at 50 % to VGNDV under 50 mV), hold_snm_standby_mv, bounce_mv (the highest VGNDV while row 15 is read), standby_pa, tied_pa, drift_mv and gmin_share_pct.
 
 Several choices of the bench come from working runs (run S3-2W).
 ngspice's operating point of the whole core from nodesets of the storage nodes, as the plan has it, fell back on gmin stepping at sf, -40 C whenever Newton failed, and the stepping settled every cell at Q = QB with VGNDV at 533 mV.
@@ -745,7 +746,8 @@ STBY and the read word line are driven as current sources into 1 ohm, because a 
 A largest time step of 50 ps moved the wake-up time by 0.13 % and the bounce by 0.01 % against 10 ps at tt.
 
 The figures of the standby bench at every corner in run S3-2C are given in the following table, and run S3-2, on the commit before the footer's ground lost its ammeter, gave the same within 0.1 %.
-The retention row is met at every corner, and the footer_leakage stretch row at tt.
+The retention row is met at every corner.
+The leakage ratio leaves out the footer cell's own supply, and with that supply counted the footer_leakage stretch row is missed at tt and the footer raises the standby current at 125 C.
 
 | Corner | Errors | VGNDV (mV) | Leakage ratio | Standby (pA) | VGNDV on ground (pA) | Wake-up (ps) | Hold SNM in standby (mV) | Bounce (mV) | Drift (mV) | gmin share (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -815,6 +817,7 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S3-2X | `taskset -c 2,3 tclsh benches/compare_standby.tcl build/signoff/s32/spec/standby/fs` | a9be58c | VGNDV ratio 1.000, leakage ratio 0.990, within 10 % |
 | S3-2C1 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | a9be58c | failed: array sign-off SIGNOFF FAIL, because the standby bench at sf stopped at its first time point with the footer's VGND on a 0 V source; stopped by hand after the verdict |
 | S3-2C | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 5ce3c53 | passed in 2743 s: 784 unit cases and the listed miss, bitcell sign-off SIGNOFF OPEN, column SIGNOFF PASS, array SIGNOFF OPEN only through listed rows with wakel_footer passing drc, lvs, pex and lef, retention met at every corner and footer_leakage 8.956 at tt; every own check and second method within its limit, the standby comparison 1.000 and 0.990 |
+| S3-2D | `taskset -c 3 signoff sim signoff/wakel_array.toml decoder --corner ss --at temp=-40 --at vdd=1.62` | bc1678d | errors 0, delay 939.65 ps rising and 649.70 ps falling, rise 172.51 ps, fall 138.12 ps |
 
 ## 5. Budget
 
