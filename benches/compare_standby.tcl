@@ -25,7 +25,8 @@ proc benchFigure {path name} {
     return [lindex $values 1]
 }
 
-# VGNDV and the supplies' current at the end of the long run, once settled
+# VGNDV, every supply's current and the footer cell's own at the end of the
+# long run, once settled
 proc settledEnd {traces} {
     global settleLimit
     set times [trace $traces time]
@@ -35,7 +36,8 @@ proc settledEnd {traces} {
     if {abs($moved) > $settleLimit} {
         error [format "VGNDV still moves by %.2f mV over the last fifth of the transient" [expr {1e3 * $moved}]]
     }
-    return [list [lindex $ground end] [supplyCurrent $traces $end]]
+    return [list [lindex $ground end] [supplyCurrent $traces $end [concat [arraySupplies] [footerSupplies]]] \
+        [supplyCurrent $traces $end [footerSupplies]]]
 }
 
 proc compareFigure {name long bench} {
@@ -65,6 +67,7 @@ proc main {} {
     set ground [expr {1e-3 * [benchFigure $log vgnd_mv]}]
     set ratio [benchFigure $log leakage_ratio]
     set tied [expr {1e-12 * [benchFigure $log tied_pa]}]
+    set driver [expr {1e-12 * [benchFigure $log driver_pa]}]
     if {![regexp -line {^\.temp 125(\.0*)?$} [readText $folder/header.spice]]} {
         error "$folder/header.spice is not a run at 125 C"
     }
@@ -78,14 +81,17 @@ proc main {} {
         [list [file normalize header.spice] [file normalize standby_cells.spice]] [list settle $settle]]
     runSpice standby_settle.sp standby_settle.log
     readLog standby_settle.log
-    lassign [settledEnd [readCurve standby_settle.dat {v(vgndv) i(vpwr) i(vpb) i(vbl)} transient]] longGround standby
+    lassign [settledEnd [readCurve standby_settle.dat [concat v(vgndv) [arraySupplies] [footerSupplies]] transient]] longGround standby longDriver
 
     set groundRatio [compareFigure VGNDV $longGround $ground]
     set leakageRatio [compareFigure "the leakage ratio" [expr {$tied / $standby}] $ratio]
+    set driverRatio [compareFigure "the footer cell's own current" $longDriver $driver]
     puts [format "VGNDV: %.2f mV after %.0f us, %.2f mV from the bench, ratio %.3f within %.0f %%" \
         [expr {1e3 * $longGround}] [expr {1e6 * $settle}] [expr {1e3 * $ground}] $groundRatio 10]
     puts [format "leakage ratio: %.3f after the transient, %.3f from the bench, ratio %.3f within %.0f %%" \
         [expr {$tied / $standby}] $ratio $leakageRatio 10]
+    puts [format "footer cell's own current: %.4g pA after the transient, %.4g pA from the bench, ratio %.3f within %.0f %%" \
+        [expr {1e12 * $longDriver}] [expr {1e12 * $driver}] $driverRatio 10]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -270,20 +270,23 @@ proc bodyNodes {body} {
 }
 
 # Core behind the footer, or with VGNDV on ground, and every node set to
-# its starting level. The run behind the footer starts from these levels
-# without an operating point (uic), because at -40 C ngspice found that
-# operating point only by gmin stepping, minutes for each run, or at Q = QB.
-# With VGNDV on ground the levels are nodesets of an operating point.
-proc coreText {corePorts footerPorts ground coreBody footerBody {card .ic}} {
+# its starting level. The transient behind the footer starts from these
+# levels without an operating point (uic), because at -40 C ngspice's
+# stepping took hours or settled the cells at Q = QB. The operating points
+# take the levels as nodesets, with the stepping off. With bounce the word
+# line of the bounce row is left to the deck's read source.
+proc coreText {corePorts footerPorts ground coreBody footerBody {card .ic} {bounce 1}} {
     global core
     set tied [expr {$footerPorts eq ""}]
-    set text "xcore [lmap port $corePorts {coreNet $port [expr {!$tied}]}] $core\n"
+    set bounce [expr {$bounce && !$tied}]
+    set text "xcore [lmap port $corePorts {coreNet $port $bounce}] $core\n"
     set levels [list vpwr "{vdd}" vpb "{vdd}" vbl "{vdd}"]
     if {$tied} {
         set text [string map {" vgndv " " 0 "} $text]
     } else {
         append text "xfooter [footerNets $footerPorts vgndv stby 0] wakel_footer\n"
-        lappend levels vgndv $ground vfp "{vdd}" stby "{vdd}" wlread 0
+        lappend levels vgndv $ground vfp "{vdd}" stby "{vdd}"
+        if {$bounce} { lappend levels wlread 0 }
         foreach node [bodyNodes $footerBody] {
             if {$node in [string tolower $footerPorts]} continue
             lappend levels xfooter.$node [startLevel $node $ground]
@@ -304,23 +307,37 @@ proc cellProbes {} {
 }
 
 proc coreProbes {} {
-    return [concat {v(vpwr) v(vgndv) v(stby) v(wlread) i(vpwr) i(vpb) i(vbl)} [cellProbes]]
+    return [concat {v(vpwr) v(vgndv) v(stby) v(wlread)} [cellProbes]]
+}
+
+# Ammeters of the supplies: the array's VPWR, n-well and bit lines, and the
+# footer cell's VPWR, which feeds its gate driver
+proc arraySupplies {} {
+    return {i(vpwr) i(vpb) i(vbl)}
+}
+
+proc footerSupplies {} {
+    return {i(vfp)}
 }
 
 proc tiedProbes {} {
-    return [concat {v(vpwr) i(vpwr) i(vpb) i(vbl)} [cellProbes]]
+    return [concat v(vpwr) [arraySupplies] [cellProbes]]
 }
 
-# Current that the array's supplies deliver, VPWR, the n-well and the bit
-# lines, at one point of a run
-proc supplyCurrent {traces at} {
+proc pointProbes {} {
+    return [concat v(vpwr) v(vgndv) [arraySupplies] [footerSupplies] [cellProbes]]
+}
+
+# Current that the given supplies deliver at one point of a run
+proc supplyCurrent {traces at supplies} {
     set times [trace $traces time]
     set total 0.0
-    foreach name {i(vpwr) i(vpb) i(vbl)} {
+    foreach name $supplies {
         set total [expr {$total - [valueAt $times [trace $traces $name] $at]}]
     }
     if {$total <= 0} {
-        error [format "the array's supplies deliver %.3g A at %.1f ps, where a positive current is expected" $total [expr {1e12 * $at}]]
+        error [format "the supplies %s deliver %.3g A at %.1f ps, where a positive current is expected" \
+            [join $supplies ", "] $total [expr {1e12 * $at}]]
     }
     return $total
 }
@@ -426,7 +443,6 @@ proc coreFigures {traces ground supply} {
     set bounce [peak $times $ground_v $read $finish]
 
     return [dict create settled $settled drift $drift lost $lost \
-        standby [supplyCurrent $traces $wake] \
         wakeup [expr {$woken - $stby}] bounce $bounce]
 }
 
@@ -503,6 +519,11 @@ proc main {} {
     writeText standby_dut.spice [coreText $corePorts $footerPorts $ground $coreBody $footerBody]
     runDeck standby "* $core behind $footer in standby" [list $header $cells] $timing
 
+    # Operating point of the core behind the footer, every supply counted
+    setProbes [pointProbes]
+    writeText standby_point_dut.spice [coreText $corePorts $footerPorts $ground $coreBody $footerBody .nodeset 0]
+    runDeck standby_point "* $core behind $footer, operating point in standby" [list $header $cells] {}
+
     # Core with VGNDV tied to ground
     setProbes [tiedProbes]
     writeText standby_tied_dut.spice [coreText $corePorts "" 0 $coreBody {} .nodeset]
@@ -519,31 +540,57 @@ proc printFigures {folder supply coreJunctions footerJunctions} {
     set margin [holdMargin $folder/butterfly.log]
     set figures [coreFigures [readCurve $folder/standby.dat [coreProbes] transient] $ground $supply]
 
-    set tiedTraces [readCurve $folder/standby_tied.dat [tiedProbes] sweep]
-    dict set tiedTraces time [trace $tiedTraces v-sweep]
-    set tied [supplyCurrent $tiedTraces 0]
     set lost [dict get $figures lost]
+    set pointTraces [operatingPoint $folder/standby_point.dat [pointProbes] transient]
+    set pointGround [valueAt [trace $pointTraces time] [trace $pointTraces v(vgndv)] 0]
+    foreach cell [lostCells $pointTraces 0 $pointGround $supply] {
+        lappend lost "at the operating point behind the footer $cell"
+    }
+    set standby [supplyCurrent $pointTraces 0 [concat [arraySupplies] [footerSupplies]]]
+    set driver [supplyCurrent $pointTraces 0 [footerSupplies]]
+
+    set tiedTraces [operatingPoint $folder/standby_tied.dat [tiedProbes] sweep]
+    set tied [supplyCurrent $tiedTraces 0 [arraySupplies]]
     foreach cell [lostCells $tiedTraces 0 0 $supply] {
         lappend lost "with VGNDV on ground $cell"
     }
 
     set gmin [deckGmin [readText $benchDir/standby.sp]]
-    set share [gminShare $gmin $supply [expr {$coreJunctions + $footerJunctions}] \
-        [list [dict get $figures standby] $tied]]
+    foreach deck {standby_point standby_tied} {
+        if {[deckGmin [readText $benchDir/$deck.sp]] != $gmin} {
+            error "$deck.sp and standby.sp set different gmin"
+        }
+    }
+    set share [gminShare $gmin $supply [expr {$coreJunctions + $footerJunctions}] [list $standby $tied]]
 
     foreach cell $lost {
         puts "note: $cell"
     }
     puts "errors = [llength $lost]"
     puts [format "vgnd_mv = %.2f" [expr {1e3 * [dict get $figures settled]}]]
-    puts [format "leakage_ratio = %.3f" [expr {$tied / [dict get $figures standby]}]]
+    puts [format "leakage_ratio = %.3f" [expr {$tied / $standby}]]
     puts [format "wakeup_ps = %.2f" [expr {1e12 * [dict get $figures wakeup]}]]
     puts "hold_snm_standby_mv = $margin"
     puts [format "bounce_mv = %.2f" [expr {1e3 * [dict get $figures bounce]}]]
-    puts [format "standby_pa = %.4g" [expr {1e12 * [dict get $figures standby]}]]
+    puts [format "vgnd_point_mv = %.2f" [expr {1e3 * $pointGround}]]
+    puts [format "standby_pa = %.4g" [expr {1e12 * $standby}]]
+    puts [format "driver_pa = %.4g" [expr {1e12 * $driver}]]
     puts [format "tied_pa = %.4g" [expr {1e12 * $tied}]]
     puts [format "drift_mv = %.4f" [expr {1e3 * [dict get $figures drift]}]]
     puts [format "gmin_share_pct = %.4f" [expr {100 * $share}]]
+}
+
+# An operating point, written as a sweep or a short transient whose first
+# point it is, as traces over time from 0
+proc operatingPoint {path probes span} {
+    set traces [readCurve $path $probes $span]
+    if {$span eq "sweep"} {
+        dict set traces time [lmap value [trace $traces v-sweep] {expr {$value - [lindex [trace $traces v-sweep] 0]}}]
+    }
+    if {[lindex [trace $traces time] 0] != 0} {
+        error "$path does not start at the operating point"
+    }
+    return $traces
 }
 
 # The sweep's pieces in the order that it ran them, joined

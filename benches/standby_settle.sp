@@ -29,7 +29,7 @@ RREAD  wlread 0 1
 set wr_singlescale
 set wr_vecnames
 tran 500n $&settle uic
-wrdata standby_settle.dat v(vgndv) i(vpwr) i(vpb) i(vbl)
+wrdata standby_settle.dat v(vgndv) i(vpwr) i(vpb) i(vbl) i(vfp)
 echo "done"
 quit 0
 .endc

@@ -168,7 +168,6 @@ proc coreTraces {{drift 0} {bounce 0.03} {early 0}} {
 
 set figures [coreFigures [coreTraces] 0.3 1.8]
 expectNear core_settled {dict get $figures settled} 0.3 1e-12
-expectNear core_standby {dict get $figures standby} 1e-10 1e-20
 # STBY reaches 0.9 V at 825 ps, and VGNDV falls from 0.3 V at 850 ps to 0 at
 # 1250 ps, so it crosses 50 mV at 850 + 400 x 5 / 6 ps
 expectNear core_wakeup {dict get $figures wakeup} [expr {(850 + 400 * 5.0 / 6 - 825) * 1e-12}] 1e-15
@@ -189,9 +188,34 @@ expectRaise core_short {coreFigures $short 0.3 1.8} "before its plan"
 # Currents and gmin
 # ------------------------------------------------------------------------------
 
-expectNear supply_sum {supplyCurrent [coreTraces] 1e-9} 1e-10 1e-20
-expectRaise supply_backwards {supplyCurrent [dict create time {0 1e-9} i(vpwr) {1e-11 1e-11} i(vpb) {0 0} i(vbl) {0 0}] 5e-10} \
+# The array's supplies deliver 40, 50 and 10 pA and the footer cell's 500 pA
+proc pointTraces {{footer -5e-10}} {
+    return [dict create time {0 1e-3 2e-3} i(vpwr) {-4e-11 -4e-11 -4e-11} i(vpb) {-5e-11 -5e-11 -5e-11} \
+        i(vbl) {-1e-11 -1e-11 -1e-11} i(vfp) [lrepeat 3 $footer]]
+}
+expectNear supply_array {supplyCurrent [pointTraces] 0 [arraySupplies]} 1e-10 1e-20
+expectNear supply_every {supplyCurrent [pointTraces] 0 [concat [arraySupplies] [footerSupplies]]} 6e-10 1e-20
+expectNear supply_footer {supplyCurrent [pointTraces] 0 [footerSupplies]} 5e-10 1e-20
+expectNear supply_footer_small {supplyCurrent [pointTraces -1e-13] 0 [concat [arraySupplies] [footerSupplies]]} 1.001e-10 1e-20
+expectRaise supply_missing {supplyCurrent [dict remove [pointTraces] i(vfp)] 0 [concat [arraySupplies] [footerSupplies]]} \
+    "hold no i\\(vfp\\)"
+expectRaise supply_backwards {supplyCurrent [dict create time {0 1e-9} i(vpwr) {1e-11 1e-11} i(vpb) {0 0} i(vbl) {0 0}] 5e-10 [arraySupplies]} \
     "positive current is expected"
+expectRaise supply_footer_backwards {supplyCurrent [pointTraces 1e-12] 0 [footerSupplies]} "i\\(vfp\\) deliver -1e-12 A"
+
+# The operating point is the first point of its short transient
+set point [operatingPoint $cases/point_good.dat [pointProbes] transient]
+expectNear point_ground {valueAt [trace $point time] [trace $point v(vgndv)] 0} 0.3468 1e-12
+expectNear point_every {supplyCurrent $point 0 [concat [arraySupplies] [footerSupplies]]} 6.351e-10 1e-16
+expectReturn point_cells {lostCells $point 0 0.3468 1.8} {}
+expectRaise point_no_footer {operatingPoint $cases/point_no_footer.dat [pointProbes] transient} "has no column i\\(vfp\\)"
+expectRaise point_garbled {operatingPoint $cases/point_garbled.dat [pointProbes] transient} "not a finite number"
+expectRaise point_missing {operatingPoint $cases/absent.dat [pointProbes] transient} "missing"
+set tied [operatingPoint $cases/tied_good.dat [tiedProbes] sweep]
+expectNear tied_array {supplyCurrent $tied 0 [arraySupplies]} 8.2234e-10 1e-16
+expectReturn tied_cells {lostCells $tied 0 0 1.8} {}
+expectRaise tied_no_footer {supplyCurrent $tied 0 [concat [arraySupplies] [footerSupplies]]} "hold no i\\(vfp\\)"
+expectRaise point_late {operatingPoint $cases/point_late.dat [pointProbes] transient} "does not start at the operating point"
 
 # 1e-18 S x 1.8 V x 100 junctions is 1.8e-16 A, 1 % of 1.8e-14 A
 expectNear gmin_share {gminShare 1e-18 1.8 100 {1e-12 2e-12}} 1.8e-4 1e-12
@@ -227,9 +251,9 @@ expectRaise curve_column {readCurve $cases/standby_short.dat {v(vgndv) i(vfoot)}
 # VGNDV rising by moved over the last fifth of a 10 ns run, to 0.5 V
 proc settleTraces {moved} {
     return [dict create time {0 8e-9 1e-8} v(vgndv) [list 0 [expr {0.5 - $moved}] 0.5] \
-        i(vpwr) {-1e-9 -1e-9 -1e-9} i(vpb) {0 0 0} i(vbl) {0 0 0}]
+        i(vpwr) {-1e-9 -1e-9 -1e-9} i(vpb) {0 0 0} i(vbl) {0 0 0} i(vfp) {-2e-10 -2e-10 -2e-10}]
 }
-expectReturn settle_end {lmap value [settledEnd [settleTraces 0.0009]] {format %.3g $value}} {0.5 1e-09}
+expectReturn settle_end {lmap value [settledEnd [settleTraces 0.0009]] {format %.3g $value}} {0.5 1.2e-09 2e-10}
 expectRaise settle_moving {settledEnd [settleTraces 0.0011]} "moves by 1.10 mV"
 expectRaise settle_falling {settledEnd [settleTraces -0.0011]} "moves by -1.10 mV"
 expectNear compare_inside_high {compareFigure VGNDV 1.099 1.0} 1.099 1e-12
