@@ -723,50 +723,65 @@ At fs, 125 C, where VGNDV settles highest, it still leaves 955 mV across the cel
 
 The standby bench (benches/standby.tcl) holds the extracted core behind the extracted footer, both with wire resistance, at every corner.
 The core stores a checkerboard, the cell of row r and column c holding 1 where r + c is even, with every bit line, VPWR and the n-well at the supply, every word line and the substrate at 0 and STBY high.
-Its figures come from four runs, in the order that the following table gives.
+Its figures come from five runs, in the order that the following table gives.
 
 | Run | Deck | What it gives |
 |---|---|---|
 | settled VGNDV | benches/standby_sweep.sp | the four cells of one checkerboard tile, cut from the extracted core with their own wiring, and the footer, on a DC sweep of VGNDV in steps of 2 mV; VGNDV settles where the cells' current into it, each sample cell counted for a quarter of the core, equals what the footer and the clamp carry away, and every sample cell must hold its data up to there |
 | hold SNM in standby | benches/standby_hold.sp | the butterfly of cell 0,0 cut from the core, its pull-down sources at the settled VGNDV, reduced by benches/butterfly.tcl as the hold bench's curves are |
 | core behind the footer | benches/standby.sp | a transient of the whole core and footer that starts from every node's pattern level with VGNDV at the settled value; VGNDV may move by no more than 5 mV between 1 and 2 ns, every cell is checked at 2 ns, STBY falls at 2 ns, every cell is checked again at 3.5 ns, and then row 15 is read with its bit lines held at the supply until 4.5 ns |
+| operating point behind the footer | benches/standby_point.sp | the operating point of the whole core and footer with VGNDV free, from a nodeset of every node at its pattern level and of VGNDV at the settled value, with every cell checked and an ammeter on every supply of the core and of the footer cell |
 | core on ground | benches/standby_tied.sp | the operating point of the core alone with VGNDV on ground, from a nodeset of every node at its pattern level, with every cell checked |
 
 A cell counts as lost where its |Q - QB| is under half the voltage across it (the supply less VGNDV in standby) or has the wrong sign, and a cell within 10 % of Q = QB voids the run, because that is the metastable point of the operating point and not a lost bit.
 gmin's current is bounded by gmin times the supply times the count of junctions, two for each device of the core and the footer, and a bound over 1 % of the smallest current that the bench prints voids the run.
-The figures are errors (cells lost), vgnd_mv (VGNDV at 2 ns), leakage_ratio (the core's supply current with VGNDV on ground over that behind the footer, VPWR, the n-well and the bit lines counted, the footer cell's own supply left out), wakeup_ps (STBY at 50 % to VGNDV under 50 mV), hold_snm_standby_mv, bounce_mv (the highest VGNDV while row 15 is read), standby_pa, tied_pa, drift_mv and gmin_share_pct.
+The figures are given in the following table.
+
+| Figure | Meaning |
+|---|---|
+| errors | cells lost, in the transient and at both operating points |
+| vgnd_mv | VGNDV at 2 ns in the transient |
+| vgnd_point_mv | VGNDV at the operating point behind the footer |
+| standby_pa | standby current behind the footer, every supply counted: the core's VPWR, n-well and bit lines and the footer cell's VPWR |
+| driver_pa | the footer cell's VPWR alone, which feeds its gate driver |
+| tied_pa | the core's VPWR, n-well and bit lines with VGNDV on ground |
+| leakage_ratio | tied_pa over standby_pa |
+| wakeup_ps | STBY at 50 % to VGNDV under 50 mV |
+| hold_snm_standby_mv | hold SNM of cell 0,0 across the supply less the settled VGNDV |
+| bounce_mv | the highest VGNDV while row 15 is read |
+| drift_mv | the move of VGNDV between 1 and 2 ns |
+| gmin_share_pct | the bound of gmin's current over the smaller of standby_pa and tied_pa |
 
 Several choices of the bench come from working runs (run S3-2W).
 ngspice's operating point of the whole core from nodesets of the storage nodes, as the plan has it, fell back on gmin stepping at sf, -40 C whenever Newton failed, and the stepping settled every cell at Q = QB with VGNDV at 533 mV.
-With every node's level given instead, the core run needs no operating point and starts from the pattern.
-The settled VGNDV of the sample cells was within 1 mV of the operating point that ngspice found at tt (346.77 against 347.69 mV), and holding the whole core there took 2.7 % of the footer's current.
+With every node's level given instead, the transient needs no operating point and starts from the pattern, and Newton finds the operating point from nodesets of every node, VGNDV at the settled value and the stepping off, at every corner.
+The standby currents come from that operating point and not from the transient, because at 2 ns the supplies still carry charging currents of the order of the leakage (at tt the n-well's current was still rising, from 39 to 44 pA, between 1 and 2 ns).
+The operating point behind the footer runs at abstol 1e-14, because at sf the VPWR source's current, some 0.1 pA, is resolved only to about 1e-14 A through the rails' wiring, and at 1e-21 Newton did not converge on it. Every node voltage still settles to vntol, and in run S3-2EW the standby current at sf differed by 0.03 % from that of a point that happened to converge at 1e-21.
 The sweep stops 100 mV after the balance, because at -40 C Newton fails at most points above some 0.5 V and each such point costs a transient, and it runs without KLU, with which Newton failed at about half of the points at tt.
 The footer and the sample cells each get a nodeset of every node, because at ff, -40 C the footer alone needed gmin stepping and took the cells to Q = QB with it.
 STBY and the read word line are driven as current sources into 1 ohm, because a voltage source on a gate, whose current is some 1e-17 A, stopped Newton once the time step grew. For the same reason the footer's VGND is ground itself, without an ammeter, because at sf, -40 C in run S3-2C1 a 0 V source there stopped Newton at the first time point.
 A largest time step of 50 ps moved the wake-up time by 0.13 % and the bounce by 0.01 % against 10 ps at tt.
 
-The figures of the standby bench at every corner in run S3-2C are given in the following table, and run S3-2, on the commit before the footer's ground lost its ammeter, gave the same within 0.1 %.
-The retention row is met at every corner.
-The leakage ratio leaves out the footer cell's own supply, and with that supply counted the footer_leakage stretch row is missed at tt and the footer raises the standby current at 125 C.
+The figures of the standby bench at every corner in run S3-2E are given in the following table.
+The retention row is met at every corner, with VGNDV at the operating point within 0.03 mV of the settled VGNDV and a drift of at most 0.002 mV.
+Counted whole, the footer cell misses the footer_leakage stretch row at tt and raises the standby current at ss and fs, 125 C, so the project row footer_saving is missed there, because the gate driver's pull-up, a standard pfet of 3 um that is off through standby, leaks from VPWR through the driver's pull-down into VGND.
 
-| Corner | Errors | VGNDV (mV) | Leakage ratio | Standby (pA) | VGNDV on ground (pA) | Wake-up (ps) | Hold SNM in standby (mV) | Bounce (mV) | Drift (mV) | gmin share (%) |
+| Corner | Errors | VGNDV (mV) | Leakage ratio | Standby (pA) | Driver (pA) | VGNDV on ground (pA) | Wake-up (ps) | Hold SNM in standby (mV) | Bounce (mV) | gmin share (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 346.77 | 8.956 | 91.82 | 822.3 | 325.15 | 628.15 | 36.82 | 0.000 | 0.0062 |
-| ss | 0 | 484.05 | 1.417 | 17940 | 25420 | 473.02 | 482.75 | 27.81 | 0.002 | 0.0000 |
-| ff | 0 | 400.51 | 15.511 | 101.3 | 1572 | 265.18 | 653.38 | 47.84 | 0.000 | 0.0062 |
-| sf | 0 | 294.79 | 16.830 | 11.77 | 198 | 427.34 | 477.85 | 33.83 | 0.000 | 0.0437 |
-| fs | 0 | 665.05 | 1.324 | 230200 | 304900 | 481.05 | 299.42 | 27.79 | 0.002 | 0.0000 |
+| tt | 0 | 346.77 | 1.295 | 635.1 | 543.0 | 822.3 | 325.15 | 628.15 | 36.82 | 0.0009 |
+| ss | 0 | 484.05 | 0.890 | 28560 | 8230 | 25420 | 473.02 | 482.75 | 27.81 | 0.0000 |
+| ff | 0 | 400.51 | 6.160 | 255.2 | 152.9 | 1572 | 265.18 | 653.38 | 47.84 | 0.0025 |
+| sf | 0 | 294.79 | 16.364 | 12.10 | 0.355 | 198 | 430.82 | 477.85 | 33.83 | 0.0425 |
+| fs | 0 | 665.05 | 0.867 | 351800 | 119100 | 304900 | 481.05 | 299.42 | 27.79 | 0.0000 |
 
-The leakage ratio falls to 1.3 and 1.4 at 125 C, because the clamp conducts far more when hot and holds VGNDV where the cells' leakage has fallen by only a quarter to a third. At fs the footer and the clamp carry 223 of the core's 230 nA in standby, and at ss 10.7 of 17.9 nA, the rest leaving through the substrate, which the footer does not gate.
-The gate driver's pull-up, off in standby, leaks 543 pA at tt, six times the core's own standby current behind the footer.
 The greatest wake-up time over the corners is 481.05 ps at fs, so the published wake-up time is 500 ps, and the tile's wake-up bench, which reads at exactly that time, comes with the tile.
 
 ### 3.8 Second Method of the Standby State
 
 `make crosscheck` runs benches/compare_standby.tcl on the standby bench's run folder at fs, 125 C, where VGNDV settles within microseconds.
 A transient of 50 us starts from the active state, every node at its pattern level and VGNDV on ground, with the footer off, and VGNDV rises through the cells' leakage alone.
-VGNDV may move by no more than 1 mV over the last fifth of the run, and its final value and the leakage ratio from the final supply current must agree with the bench within 10 %.
-In run S3-2X VGNDV reached 665.07 mV against 665.05 mV from the bench (ratio 1.000), and the leakage ratio 1.310 against 1.324 (ratio 0.990).
+VGNDV may move by no more than 1 mV over the last fifth of the run, and its final value, the leakage ratio from the final current of every supply and the footer cell's own current must each agree with the bench within 10 %.
+In run S3-2EX VGNDV reached 665.07 mV against 665.05 mV from the bench (ratio 1.000), the leakage ratio 0.867 against 0.867 (ratio 1.000) and the footer cell's current 119.1 nA against 119.1 nA (ratio 1.000).
 
 ### 3.9 Leakage Budget
 
@@ -818,6 +833,9 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S3-2C1 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | a9be58c | failed: array sign-off SIGNOFF FAIL, because the standby bench at sf stopped at its first time point with the footer's VGND on a 0 V source; stopped by hand after the verdict |
 | S3-2C | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 5ce3c53 | passed in 2743 s: 784 unit cases and the listed miss, bitcell sign-off SIGNOFF OPEN, column SIGNOFF PASS, array SIGNOFF OPEN only through listed rows with wakel_footer passing drc, lvs, pex and lef, retention met at every corner and footer_leakage 8.956 at tt; every own check and second method within its limit, the standby comparison 1.000 and 0.990 |
 | S3-2D | `taskset -c 3 signoff sim signoff/wakel_array.toml decoder --corner ss --at temp=-40 --at vdd=1.62` | bc1678d | errors 0, delay 939.65 ps rising and 649.70 ps falling, rise 172.51 ps, fall 138.12 ps |
+| S3-2EW | working runs: the operating point of benches/standby_point.sp built by hand from the decks of the standby bench's run folders at every corner, at abstol 1e-21 and 1e-14, as a DC sweep and as a short transient | bench of bc1678d | VGNDV within 0.03 mV of the sweep's at every corner; at sf the point converged at 1e-21 only as the sweep's first point, and the standby current at 1e-14 was 0.03 % apart |
+| S3-2E | `taskset -c N signoff sim signoff/wakel_array.toml standby --corner C`, one corner on each of five cores | ca4724b | retention met at every corner; leakage ratio with every supply counted 1.295 at tt, under 1 at ss and fs |
+| S3-2EX | `taskset -c 5 tclsh benches/compare_standby.tcl` on the run folder of S3-2E at fs | ca4724b | VGNDV ratio 1.000, leakage ratio 1.000, footer cell's current 1.000 |
 
 ## 5. Budget
 
