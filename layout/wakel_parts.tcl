@@ -76,10 +76,14 @@ proc parts::walk {start items} {
     return [list $contacts $gates]
 }
 
-# diffusion, device and contact types of an n or p strip
+# diffusion, device and contact types of an n, p or high-threshold p strip
 proc parts::kinds {kind} {
-    if {$kind eq "n"} { return {ndiff nmos ndc} }
-    return {pdiff pmos pdc}
+    switch $kind {
+        n    { return {ndiff nmos ndc} }
+        p    { return {pdiff pmos pdc} }
+        phvt { return {pdiff pmoshvt pdc} }
+    }
+    error "a strip is of kind n, p or phvt, not '$kind'"
 }
 
 # Diffusion, device regions and contact cuts of one horizontal strip, from

@@ -28,12 +28,14 @@ namespace eval footer {
 }
 
 # Device sizes of the gated-ground footer in um. The footer nfet's total
-# width is split into equal fingers.
+# width is split into equal fingers. The driver's pull-up is off through
+# standby, so it is a high-threshold device, whose leakage is a few
+# hundredths of a standard one's, widened to keep the wake-up time.
 array set footer::size {
     total    60.0
     fingers  48
     clamp    0.42
-    pfet     3.0
+    pfet     4.9
     nfet     1.0
     length   0.15
 }
@@ -911,7 +913,7 @@ proc footer::driver {} {
     lassign [dict get $plan nfet] n0 n1
     lassign [dict get $plan pfet] p0 p1
     set rows_n [strip n $n0 $size(nfet) [list $source $drain] $gates [cuts_along $size(nfet)]]
-    set rows_p [strip p $p0 $size(pfet) [list $source $drain] $gates [cuts_along $size(pfet)]]
+    set rows_p [strip phvt $p0 $size(pfet) [list $source $drain] $gates [cuts_along $size(pfet)]]
     set half [expr {$size(length) / 2}]
     rect poly [expr {$gate - $half}] [expr {$n0 - [r poly_endcap]}] [expr {$gate + $half}] [expr {$p1 + [r poly_endcap]}]
 

@@ -88,4 +88,13 @@ expectRaise  plan_low_cell {plan_with 60 48 20} {needs [0-9.]+ um of height and 
 expectRaise  height_text   {footer::plan_cell tall} {not a positive length}
 expectRaise  height_zero   {footer::plan_cell 0} {not a positive length}
 
+# ------------------------------------------------------------------------------
+# Device kinds
+# ------------------------------------------------------------------------------
+
+expectReturn kind_driver_pull_up {parts::kinds phvt} {pdiff pmoshvt pdc}
+expectReturn kind_standard       {list [parts::kinds n] [parts::kinds p]} {{ndiff nmos ndc} {pdiff pmos pdc}}
+expectRaise  kind_unknown        {parts::kinds hvt} {kind n, p or phvt, not 'hvt'}
+expectRaise  kind_missing        {parts::kinds ""} {kind n, p or phvt, not ''}
+
 exit [expr {$failed > 0}]

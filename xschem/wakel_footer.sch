@@ -14,8 +14,8 @@ C {devices/iopin.sym} 40 -240 0 0 {name=p1 lab=STBY}
 C {devices/iopin.sym} 40 -210 0 0 {name=p2 lab=VGNDV}
 C {devices/iopin.sym} 40 -180 0 0 {name=p3 lab=VGND}
 C {devices/iopin.sym} 40 -150 0 0 {name=p4 lab=VPWR}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPDRV
-W=3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 0 0 0 {name=MPDRV
+W=4.9
 L=0.15
 nf=1
 mult=1
@@ -25,7 +25,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 320 -60 320 -30 {lab=VPWR}
