@@ -48,7 +48,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - high
      - The settled VGNDV is found from four cells cut from the extracted core and the extracted footer, the core run starts there with every node set to its pattern level, every cell is checked, and a run whose VGNDV moves by more than 5 mV is voided.
      - benches/standby.tcl at every corner (vgnd_mv, drift_mv, errors); benches/compare_standby.tcl, a 50 us transient from the active state at fs, 125 C
-     - answered: VGNDV 294.8 to 665.1 mV over the five corners with no cell lost and drift under 0.01 mV in runs S3-2 and S3-2C; the long transient settles within 0.01 % of the bench's VGNDV and 1.0 % of its leakage ratio in run S3-2X. The read-back through the periphery comes with the tile (build:bench:wakeup)
+     - answered: VGNDV 294.8 to 665.1 mV over the five corners with no cell lost and drift under 0.01 mV in run S3-2R, and the operating point of the whole core behind the footer within 0.03 mV of it; the long transient settles within 0.01 % of the bench's VGNDV and its leakage ratio in run S3-2RX. The read-back through the periphery comes with the tile (build:bench:wakeup)
    * - DR-5
      - A missed fault cannot be listed under the lock.
      - medium
@@ -84,7 +84,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - medium
      - The periphery's leakage is reported beside the ratio, and the standby benches check the share of gmin in each current.
      - the cell's standby current by pull-up choice in the sizing study; the leakage budget by block and the gmin share of the standby bench
-     - answered: the leakage budget by block (doc/leakage.md, run S3-2B) puts the decoder at 86.8 % of the tile's standby current at tt, 27 C, the eight peripheries at 10.9 % and the core at 2.3 %; the standby bench bounds gmin's share of every current it prints under 0.05 % at every corner in run S3-2. The pull-ups became pfet_01v8 (DR-20), which raises the cell's standby current at tt and 1.8 V from 2.42 to 3.22 pA at 27 C and from 73.8 to 255 pA at 125 C in run S1-2S. The decoder's word-line drivers are not gated, which the closing note of stage 3, part 2 lists
+     - answered: the leakage budget by block (doc/leakage.md, run S3-2B) puts the decoder at 86.8 % of the tile's standby current at tt, 27 C, the eight peripheries at 10.9 % and the core at 2.3 %; the standby bench bounds gmin's share of every current it prints under 0.05 % at every corner in run S3-2R. The pull-ups became pfet_01v8 (DR-20), which raises the cell's standby current at tt and 1.8 V from 2.42 to 3.22 pA at 27 C and from 73.8 to 255 pA at 125 C in run S1-2S. The decoder's word-line drivers are not gated, which the closing note of stage 3, part 2 lists
    * - DR-11
      - The column write row cannot see a halved write driver.
      - high
@@ -156,7 +156,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - high
      - The footer's width is set by the active-mode bounce of VGNDV and the clamp by the standby figures; the operating point starts from nodesets with VGNDV near its settled value, and every cell's Q minus QB is checked after it.
      - the standby bench at every corner (vgnd_mv, errors, leakage_ratio, bounce_mv), with its 125 C figure against a long transient; tests/test_standby.tcl refuses a cell near Q = QB
-     - answered: footer 60 um for a bounce of 27.8 mV at ss, clamp 0.42/0.15 um for a leakage ratio of 8.96 at tt, no cell lost at any corner in runs S3-2 and S3-2C. ngspice's own operating point from nodesets of the storage nodes still landed on Q = QB at sf, -40 C in run S3-2W, so the core run starts from every node's level without one
+     - answered: footer 60 um for a bounce of 27.8 mV at ss, clamp 0.42/0.15 um for a leakage ratio of 8.845 at tt with every supply of the footer cell counted, no cell lost at any corner in run S3-2R. ngspice's own operating point from nodesets of the storage nodes still landed on Q = QB at sf, -40 C in run S3-2W, so the core run starts from every node's level without one
    * - DR-23
      - The sense latch is released as the precharge ends, so a read after a read of opposite data fails.
      - high
@@ -168,7 +168,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - high
      - The standby benches set gmin to 1e-18 and abstol to 1e-21, as the DRV bench does, and keep the 1 % check.
      - the gmin share of each current printed by the standby bench at every corner, and a unit case over 1 %
-     - answered: the standby decks run at gmin 1e-18 and abstol 1e-21 (the butterfly deck at abstol 1e-15, because its forced nodes carry microamperes), the bound of gmin's current is at most 0.044 % of the smallest current in run S3-2, and tests/test_standby.tcl refuses a share of 1.006 %
+     - answered: the standby decks run at gmin 1e-18 and abstol 1e-21 (the butterfly deck at abstol 1e-15, because its forced nodes carry microamperes, and the operating point behind the footer at 1e-14, because a 0.1 pA supply current is resolved only to about 1e-14 A through the rails' wiring), the bound of gmin's current is at most 0.043 % of the smaller of the two standby currents in run S3-2R, and tests/test_standby.tcl refuses a share of 1.006 %
    * - DR-25
      - CI runs about 11 tile transients where the budget counted 4.
      - high
@@ -241,3 +241,23 @@ The cases are listed in the following table.
      - high
      - A tile bench measures setup, hold, clock-to-output and minimum period at tt, ss and ff. The Liberty is generated from it, and the pattern row runs at the Liberty's minimum period.
      - build:bench:timing, build:view:liberty_tt, build:view:liberty_ss, build:view:liberty_ff
+
+3. Findings of the Issues
+=========================
+
+A fault that an issue found in a landed block is listed in the following table with the run that answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Issue
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 25
+     - The footer's gate driver leaked more than the footer saved, and the ratio left its supply out.
+     - high
+     - Every supply counted at an operating point; hvt pull-up.
+     - answered: ratio 8.845 at tt, at least 1.247 elsewhere (run S3-2R)

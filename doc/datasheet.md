@@ -689,8 +689,10 @@ The cell is 2.31 um wide and 39.20 um high (90.55 um^2), the core's height, and 
 It meets the core's VGNDV strap with a met3 strip over its full height at the shared edge, and every other layer stays far enough from that edge to clear the core's rails, word lines and n-well, which reach it.
 The width is set by the gate driver's n-well, which must stand 1.27 um from the core's wells.
 Five rows of p-taps tie the substrate to VGND and one n-tap ties the driver's n-well to VPWR.
-The footer's 48 fingers fill three segments between the p-tap rows, and the top 7 um of the cell is empty.
-In run S3-2F it passes drc, lvs (4 devices after the fingers merge, 4 ports), extraction with wire resistance (51 devices) and lef, and placed beside the core in a scratch cell it shows no error in Magic's full rules or the kit's KLayout deck, while the same pair with the footer moved 0.2 um into the core fails both. The tap check finds no point farther from a tap than 3.30 um in the n-well and 3.86 um in the substrate.
+The footer's 48 fingers fill three segments between the p-tap rows, and the top 4.9 um of the cell is empty.
+In run S3-2H it passes drc, lvs (4 devices after the fingers merge, 4 ports), extraction with wire resistance (51 devices) and lef, and placed beside the core in a scratch cell it shows no error in Magic's full rules, while the same pair with the footer moved 0.2 um into the core fails them.
+The kit's KLayout deck saw the pair only in run S3-2F, with the narrower pull-up of that commit, and is not run on it by the sign-off.
+The tap check finds no point farther from a tap than 5.188 um in the n-well and 3.855 um in the substrate, against the rule of 5.30 um.
 
 The devices are given in the following table, every length being 0.15 um.
 
@@ -698,7 +700,7 @@ The devices are given in the following table, every length being 0.15 um.
 |---|---|---|---|
 | footer | nfet_01v8 | 60 (48 x 1.25) | VGNDV / GATE / VGND |
 | clamp | nfet_01v8 | 0.42 | VGNDV / VGNDV / VGND |
-| gate driver, pull-up | pfet_01v8 | 3.0 | GATE / STBY / VPWR |
+| gate driver, pull-up | pfet_01v8_hvt | 4.9 | GATE / STBY / VPWR |
 | gate driver, pull-down | nfet_01v8 | 1.0 | GATE / STBY / VGND |
 
 The ports of wakel_footer are given in the following table.
@@ -713,8 +715,14 @@ The ports of wakel_footer are given in the following table.
 The footer's width is set in active mode.
 A read of a whole row draws every cell's read current through the footer, about 1 mA at ss, 125 C, so VGNDV rises by the footer's resistance times that current, and each cell's pull-down source rises with it.
 In run S3-2W, on the extracted core at ss with an ideal footer device and the bit lines held at the supply, a row's current fell from 0.987 mA to 0.960 mA with a 40 um footer (VGNDV 28 mV) and to 0.909 mA with 20 um (55 mV).
-The drawn 60 um footer holds the bounce under 30 mV at ss, 27.8 mV in run S3-2C, which costs the read about 3 % of its current and a raised pull-down source of under 2 % of the supply.
+The drawn 60 um footer holds the bounce under 30 mV at ss, 27.81 mV in run S3-2R, which costs the read about 3 % of its current and a raised pull-down source of under 2 % of the supply.
 A wider footer gains little at that point, and it does not change the standby current, which the clamp sets (design review DR-22).
+
+The gate driver's pull-up is off for the whole of standby, with STBY at the supply and the driver's pull-down on, so its sub-threshold current flows from VPWR into VGND as long as standby lasts.
+It is therefore a high-threshold pfet, which leaks 0.94 pA at tt, 27 C and 389 pA at fs, 125 C, against 92.97 pA and 233 nA for the core and footer together (section 3.7).
+Its width is set by the wake-up time and by the kit's model bins.
+The hvt model changes bin at widths of 3, 5 and 7 um, and at ff, -40 C the bin from 3 to 5 um gives less current the wider the device (0.41 mA at 3 um and 0.32 mA at 4.9 um with half the supply across it, against 0.56 mA for a standard pfet of 3 um, run S3-2HW).
+A pull-up wider than 5 um would need a second n-tap under it, so it is 4.9 um, inside the bin, and the wake-up time at ff, 389.89 ps, stays under that at fs (section 3.7).
 
 The clamp is the smallest nfet of the kit, 0.42/0.15 um, because the smaller the clamp the higher VGNDV settles and the smaller the standby current.
 At fs, 125 C, where VGNDV settles highest, it still leaves 955 mV across the cells against a DRV of at most 450 mV, and the hold SNM there is 299.4 mV (section 3.7).
@@ -755,39 +763,43 @@ The figures are given in the following table.
 Several choices of the bench come from working runs (run S3-2W).
 ngspice's operating point of the whole core from nodesets of the storage nodes, as the plan has it, fell back on gmin stepping at sf, -40 C whenever Newton failed, and the stepping settled every cell at Q = QB with VGNDV at 533 mV.
 With every node's level given instead, the transient needs no operating point and starts from the pattern, and Newton finds the operating point from nodesets of every node, VGNDV at the settled value and the stepping off, at every corner.
-The standby currents come from that operating point and not from the transient, because at 2 ns the supplies still carry charging currents of the order of the leakage (at tt the n-well's current was still rising, from 39 to 44 pA, between 1 and 2 ns).
+The standby currents come from that operating point and not from the transient, because at 2 ns the supplies still carry charging currents of the order of the leakage (at tt the n-well's current was still rising, from 39 to 44 pA, between 1 and 2 ns in run S3-2EW).
 The operating point behind the footer runs at abstol 1e-14, because at sf the VPWR source's current, some 0.1 pA, is resolved only to about 1e-14 A through the rails' wiring, and at 1e-21 Newton did not converge on it. Every node voltage still settles to vntol, and in run S3-2EW the standby current at sf differed by 0.03 % from that of a point that happened to converge at 1e-21.
 The sweep stops 100 mV after the balance, because at -40 C Newton fails at most points above some 0.5 V and each such point costs a transient, and it runs without KLU, with which Newton failed at about half of the points at tt.
 The footer and the sample cells each get a nodeset of every node, because at ff, -40 C the footer alone needed gmin stepping and took the cells to Q = QB with it.
 STBY and the read word line are driven as current sources into 1 ohm, because a voltage source on a gate, whose current is some 1e-17 A, stopped Newton once the time step grew. For the same reason the footer's VGND is ground itself, without an ammeter, because at sf, -40 C in run S3-2C1 a 0 V source there stopped Newton at the first time point.
 A largest time step of 50 ps moved the wake-up time by 0.13 % and the bounce by 0.01 % against 10 ps at tt.
 
-The figures of the standby bench at every corner in run S3-2E are given in the following table.
+The figures of the standby bench at every corner in run S3-2R are given in the following table.
 The retention row is met at every corner, with VGNDV at the operating point within 0.03 mV of the settled VGNDV and a drift of at most 0.002 mV.
-Counted whole, the footer cell misses the footer_leakage stretch row at tt and raises the standby current at ss and fs, 125 C, so the project row footer_saving is missed there, because the gate driver's pull-up, a standard pfet of 3 um that is off through standby, leaks from VPWR through the driver's pull-down into VGND.
+The footer_leakage stretch row is met at tt with 8.845, and the project row footer_saving at every corner, least at ss with 1.247.
 
 | Corner | Errors | VGNDV (mV) | Leakage ratio | Standby (pA) | Driver (pA) | VGNDV on ground (pA) | Wake-up (ps) | Hold SNM in standby (mV) | Bounce (mV) | gmin share (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 346.77 | 1.295 | 635.1 | 543.0 | 822.3 | 325.15 | 628.15 | 36.82 | 0.0009 |
-| ss | 0 | 484.05 | 0.890 | 28560 | 8230 | 25420 | 473.02 | 482.75 | 27.81 | 0.0000 |
-| ff | 0 | 400.51 | 6.160 | 255.2 | 152.9 | 1572 | 265.18 | 653.38 | 47.84 | 0.0025 |
-| sf | 0 | 294.79 | 16.364 | 12.10 | 0.355 | 198 | 430.82 | 477.85 | 33.83 | 0.0425 |
-| fs | 0 | 665.05 | 0.867 | 351800 | 119100 | 304900 | 481.05 | 299.42 | 27.79 | 0.0000 |
+| tt | 0 | 346.77 | 8.845 | 92.97 | 0.9415 | 822.3 | 315.96 | 628.15 | 36.83 | 0.0061 |
+| ss | 0 | 484.05 | 1.247 | 20380 | 51.74 | 25420 | 458.13 | 482.75 | 27.81 | 0.0000 |
+| ff | 0 | 400.51 | 14.856 | 105.8 | 3.525 | 1572 | 389.89 | 653.38 | 47.84 | 0.0059 |
+| sf | 0 | 294.78 | 16.499 | 12.0 | 0.2511 | 198 | 432.84 | 477.85 | 33.83 | 0.0428 |
+| fs | 0 | 665.05 | 1.308 | 233000 | 388.6 | 304900 | 463.88 | 299.42 | 27.79 | 0.0000 |
 
-The greatest wake-up time over the corners is 481.05 ps at fs, so the published wake-up time is 500 ps, and the tile's wake-up bench, which reads at exactly that time, comes with the tile.
+The leakage ratio falls to 1.25 and 1.31 at 125 C, because the clamp conducts far more when hot and holds VGNDV where the cells' leakage has fallen by only a quarter to a third.
+At fs the footer and the clamp carry 223.0 of the 233 nA in standby, and at ss 10.65 of 20.38 nA, the rest leaving through the substrate, which the footer does not gate.
+At 125 C and the supply of tt and ff, which no corner of the table holds, the ratio is 1.381 and 1.594 with the driver drawing 102.9 and 453.4 pA (run S3-2RH).
+The greatest wake-up time over the corners is 463.88 ps at fs, so the published wake-up time is 500 ps, and the tile's wake-up bench, which reads at exactly that time, comes with the tile.
 
 ### 3.8 Second Method of the Standby State
 
 `make crosscheck` runs benches/compare_standby.tcl on the standby bench's run folder at fs, 125 C, where VGNDV settles within microseconds.
 A transient of 50 us starts from the active state, every node at its pattern level and VGNDV on ground, with the footer off, and VGNDV rises through the cells' leakage alone.
 VGNDV may move by no more than 1 mV over the last fifth of the run, and its final value, the leakage ratio from the final current of every supply and the footer cell's own current must each agree with the bench within 10 %.
-In run S3-2EX VGNDV reached 665.07 mV against 665.05 mV from the bench (ratio 1.000), the leakage ratio 0.867 against 0.867 (ratio 1.000) and the footer cell's current 119.1 nA against 119.1 nA (ratio 1.000).
+In run S3-2RX VGNDV reached 665.07 mV against 665.05 mV from the bench (ratio 1.000), the leakage ratio 1.308 against 1.308 (ratio 1.000) and the footer cell's current 388.6 pA against 388.6 pA (ratio 1.000).
+The footer cell's own current does not depend on VGNDV, so its agreement checks that both runs read the same supplies, not the device's model.
 
 ### 3.9 Leakage Budget
 
 The standby current of the tile's blocks, each from the operating point of its extracted layout at tt before the footer was drawn, is reported in doc/leakage.md, generated by `make budget` (benches/leakage_budget.tcl with the budget bench, benches/budget.tcl) in run S3-2B.
 At 27 C the decoder draws 30.65 nA, 86.8 % of the tile's 35.3 nA, the eight peripheries 3.84 nA (10.9 %) and the core with VGNDV on ground 0.82 nA (2.3 %), and at 125 C the shares are almost the same.
-The decoder's word-line drivers are not gated, and each row's driver leaks about 37 times its 16 cells, so the footer saves 0.73 nA of the tile's 35.3 nA at tt, 27 C, and its own gate driver leaks 0.54 nA of that back.
+The decoder's word-line drivers are not gated, and each row's driver leaks about 37 times its 16 cells, so the footer, which takes the core from 822.3 to 92.97 pA at tt, 27 C (section 3.7), saves 0.73 nA of the tile's 35.3 nA.
 The budget bench runs at gmin 2e-19, because at 1e-18 the bound of gmin's current passed 1 % of the core's bit-line current at ff and sf, -40 C.
 
 ## 4. Runs
@@ -833,9 +845,14 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S3-2C1 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | a9be58c | failed: array sign-off SIGNOFF FAIL, because the standby bench at sf stopped at its first time point with the footer's VGND on a 0 V source; stopped by hand after the verdict |
 | S3-2C | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 5ce3c53 | passed in 2743 s: 784 unit cases and the listed miss, bitcell sign-off SIGNOFF OPEN, column SIGNOFF PASS, array SIGNOFF OPEN only through listed rows with wakel_footer passing drc, lvs, pex and lef, retention met at every corner and footer_leakage 8.956 at tt; every own check and second method within its limit, the standby comparison 1.000 and 0.990 |
 | S3-2D | `taskset -c 3 signoff sim signoff/wakel_array.toml decoder --corner ss --at temp=-40 --at vdd=1.62` | bc1678d | errors 0, delay 939.65 ps rising and 649.70 ps falling, rise 172.51 ps, fall 138.12 ps |
-| S3-2EW | working runs: the operating point of benches/standby_point.sp built by hand from the decks of the standby bench's run folders at every corner, at abstol 1e-21 and 1e-14, as a DC sweep and as a short transient | bench of bc1678d | VGNDV within 0.03 mV of the sweep's at every corner; at sf the point converged at 1e-21 only as the sweep's first point, and the standby current at 1e-14 was 0.03 % apart |
+| S3-2EW | working runs: the supply currents of the standby bench's transient at tt, and the operating point of benches/standby_point.sp built by hand from the decks of the bench's run folders at every corner, at abstol 1e-21 and 1e-14, as a DC sweep and as a short transient | bench of bc1678d | VGNDV within 0.03 mV of the sweep's at every corner; at sf the point converged at 1e-21 only as the sweep's first point, and the standby current at 1e-14 was 0.03 % apart |
 | S3-2E | `taskset -c N signoff sim signoff/wakel_array.toml standby --corner C`, one corner on each of five cores | ca4724b | retention met at every corner; leakage ratio with every supply counted 1.295 at tt, under 1 at ss and fs |
 | S3-2EX | `taskset -c 5 tclsh benches/compare_standby.tcl` on the run folder of S3-2E at fs | ca4724b | VGNDV ratio 1.000, leakage ratio 1.000, footer cell's current 1.000 |
+| S3-2HW | working runs: the standby transient of run S3-2E's folders at sf, fs and ff with the pull-up's model and width changed in the extracted footer (pfet_01v8_hvt of 3, 4, 5 and 7 um), and the lone hvt pfet's current at half the supply at every corner for widths of 3 to 7 um | ca4724b | at sf 550 ps with 3 um and 407 ps with 5 um, against 427 ps for the standard pull-up; at ff 317, 369 and 230 ps at 3, 5 and 7 um; the 3 to 5 um bin's current falls with width at ff, -40 C only |
+| S3-2H | `taskset -c 5 signoff run signoff/wakel_array.toml --only drawn`, `$PYTHON_EXE checks/tap_distance.py --cell wakel_footer build/layout/wakel_footer.gds`, and the footer beside the core and 0.2 um into it in a scratch cell, checked by Magic's full rules | 7276db4 | wakel_footer passes drc, lvs, pex and lef; n-well 5.188 um and substrate 3.855 um from a tap; the pair shows no error, the overlapped pair 143 |
+| S3-2R | `taskset -c N signoff sim signoff/wakel_array.toml standby --corner C`, one corner on each of five cores | 7276db4 | retention met at every corner; footer_leakage 8.845 at tt; footer_saving met at every corner, least 1.247 at ss; wake-up at most 463.88 ps |
+| S3-2RX | `taskset -c 5 tclsh benches/compare_standby.tcl` on the run folder of S3-2R at fs | 7276db4 | VGNDV ratio 1.000, leakage ratio 1.000, footer cell's current 1.000 |
+| S3-2RH | `taskset -c N signoff sim signoff/wakel_array.toml standby --corner C --at temp=125` for tt and ff | 7276db4 | retention met; leakage ratio 1.381 and 1.594 |
 
 ## 5. Budget
 
@@ -863,7 +880,8 @@ The DRC, LVS, extraction and LEF checks of both cells took 19 s, and the second 
 The whole of .ci/run took 2498 s on 2 cores on a clean clone at commit 75d29c0 with an empty HOME (run S3-1C), while another run shared the machine for its first ten minutes, and 2594 s alone at commit 2f2ace8 (run S3-1F).
 The remaining stage-3 benches on the core and the tile must therefore fit into some 16 minutes, and the footer's standby bench and the window slice are to be measured against that before the tile is drawn (design review DR-25).
 
-The standby bench adds five corners to the array sign-off, each a sweep of four cells and the footer, a butterfly, a transient of the whole core and footer over 4.5 ns and an operating point of the core on ground.
+The standby bench adds five corners to the array sign-off, each a sweep of four cells and the footer, a butterfly, a transient of the whole core and footer over 4.5 ns, an operating point of the core and footer and one of the core on ground.
+In run S3-2R a corner took 250 to 291 s on one core, while the other corners and two more runs used six other cores, of which the operating point behind the footer took about 60 s.
 It took 414 s on 2 cores in run S3-2, while run S3-2C1 used the other two, against some 77 s for one corner at tt alone in run S3-2W, and the cold corners take longest, where the core's operating point on ground and the transient's start need most iterations.
 The long transient of the second method took 33 s in run S3-2X.
 The budget bench is run only by `make budget`, because no row uses it and signoff runs no such bench.
