@@ -581,11 +581,11 @@ proc printFigures {folder supply coreJunctions footerJunctions} {
 }
 
 # An operating point, written as a sweep or a short transient whose first
-# point it is, as traces over time from 0
+# point it is, as traces over time
 proc operatingPoint {path probes span} {
     set traces [readCurve $path $probes $span]
     if {$span eq "sweep"} {
-        dict set traces time [lmap value [trace $traces v-sweep] {expr {$value - [lindex [trace $traces v-sweep] 0]}}]
+        dict set traces time [trace $traces v-sweep]
     }
     if {[lindex [trace $traces time] 0] != 0} {
         error "$path does not start at the operating point"

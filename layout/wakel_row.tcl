@@ -29,8 +29,8 @@ namespace eval footer {
 
 # Device sizes of the gated-ground footer in um. The footer nfet's total
 # width is split into equal fingers. The driver's pull-up is off through
-# standby, so it is a high-threshold device, whose leakage is a few
-# hundredths of a standard one's, widened to keep the wake-up time.
+# standby, so it is a high-threshold device, which leaks about a thousandth
+# of a standard one of the same width, widened to keep the wake-up time.
 array set footer::size {
     total    60.0
     fingers  48
