@@ -151,7 +151,7 @@ proc sweepText {body footerPorts footerBody} {
         set pieces {}
         foreach line [lrange [split $cut \n] 1 end] {
             foreach node [lrange [words $line] 1 4] {
-                if {[string match *__* $node]} { lappend pieces $node }
+                if {[piece $node]} { lappend pieces $node }
             }
         }
         foreach node [lsort -unique $pieces] {
@@ -256,6 +256,11 @@ proc startLevel {node ground} {
     error "the bench has no starting level for the net of $node"
 }
 
+# Whether a node is one of the extractor's pieces of a net
+proc piece {node} {
+    return [string match *__* $node]
+}
+
 # Every node of a subcircuit's body
 proc bodyNodes {body} {
     set nodes {}
@@ -273,8 +278,11 @@ proc bodyNodes {body} {
 # its starting level. The transient behind the footer starts from these
 # levels without an operating point (uic), because at -40 C ngspice's
 # stepping took hours or settled the cells at Q = QB. The operating points
-# take the levels as nodesets, with the stepping off. With bounce the word
-# line of the bounce row is left to the deck's read source.
+# take the levels as nodesets, with the stepping off, on each net's main
+# node only, because its pieces follow through the wiring in the first
+# iteration and a nodeset on each of the core's 7,000 pieces made every
+# iteration's load take seconds. With bounce the word line of the bounce
+# row is left to the deck's read source.
 proc coreText {corePorts footerPorts ground coreBody footerBody {card .ic} {bounce 1}} {
     global core
     set tied [expr {$footerPorts eq ""}]
@@ -288,12 +296,12 @@ proc coreText {corePorts footerPorts ground coreBody footerBody {card .ic} {boun
         lappend levels vgndv $ground vfp "{vdd}" stby "{vdd}"
         if {$bounce} { lappend levels wlread 0 }
         foreach node [bodyNodes $footerBody] {
-            if {$node in [string tolower $footerPorts]} continue
+            if {$node in [string tolower $footerPorts] || ($card eq ".nodeset" && [piece $node])} continue
             lappend levels xfooter.$node [startLevel $node $ground]
         }
     }
     foreach node [bodyNodes $coreBody] {
-        if {$node in [string tolower $corePorts]} continue
+        if {$node in [string tolower $corePorts] || ($card eq ".nodeset" && [piece $node])} continue
         lappend levels xcore.$node [startLevel $node $ground]
     }
     foreach {node level} $levels {
@@ -541,7 +549,7 @@ proc printFigures {folder supply coreJunctions footerJunctions} {
     set figures [coreFigures [readCurve $folder/standby.dat [coreProbes] transient] $ground $supply]
 
     set lost [dict get $figures lost]
-    set pointTraces [operatingPoint $folder/standby_point.dat [pointProbes] transient]
+    set pointTraces [operatingPoint $folder/standby_point.dat [pointProbes]]
     set pointGround [valueAt [trace $pointTraces time] [trace $pointTraces v(vgndv)] 0]
     foreach cell [lostCells $pointTraces 0 $pointGround $supply] {
         lappend lost "at the operating point behind the footer $cell"
@@ -549,7 +557,7 @@ proc printFigures {folder supply coreJunctions footerJunctions} {
     set standby [supplyCurrent $pointTraces 0 [concat [arraySupplies] [footerSupplies]]]
     set driver [supplyCurrent $pointTraces 0 [footerSupplies]]
 
-    set tiedTraces [operatingPoint $folder/standby_tied.dat [tiedProbes] sweep]
+    set tiedTraces [operatingPoint $folder/standby_tied.dat [tiedProbes]]
     set tied [supplyCurrent $tiedTraces 0 [arraySupplies]]
     foreach cell [lostCells $tiedTraces 0 0 $supply] {
         lappend lost "with VGNDV on ground $cell"
@@ -580,15 +588,23 @@ proc printFigures {folder supply coreJunctions footerJunctions} {
     puts [format "gmin_share_pct = %.4f" [expr {100 * $share}]]
 }
 
-# An operating point, written as a sweep or a short transient whose first
-# point it is, as traces over time
-proc operatingPoint {path probes span} {
-    set traces [readCurve $path $probes $span]
-    if {$span eq "sweep"} {
-        dict set traces time [trace $traces v-sweep]
-    }
-    if {[lindex [trace $traces time] 0] != 0} {
+# An operating point, written as a sweep of a source that nothing loads,
+# as traces over time. Every point of the sweep is the same point, so the
+# first is read and the others must hold the same data.
+proc operatingPoint {path probes} {
+    set traces [readCurve $path $probes sweep]
+    set sweep [trace $traces v-sweep]
+    if {[lindex $sweep 0] != 0} {
         error "$path does not start at the operating point"
+    }
+    dict set traces time $sweep
+    foreach name [cellProbes] {
+        set values [trace $traces $name]
+        foreach value $values {
+            if {abs($value - [lindex $values 0]) > 1e-3} {
+                error "$name moves by [millivolts [expr {$value - [lindex $values 0]}]] mV over the points of $path, so its operating point is not unique"
+            }
+        }
     }
     return $traces
 }

@@ -11,9 +11,9 @@
 * cells at Q = QB, so it is switched off and a point that Newton does not
 * find stops the run.
 
-* abstol is 1e-14, not the 1e-21 of the other standby decks, because the
-* VPWR source's current, some 0.1 pA at sf, is resolved only to about
-* 1e-14 A through the rails' ohm-sized wiring, so Newton never converged on
+* abstol is 1e-14, not the 1e-21 of the cut cells' sweep, because a supply
+* current of some 0.1 pA at sf, fed through the core's ohm-sized rail
+* wiring, is resolved only to about 1e-14 A, and Newton did not converge on
 * it. Every node voltage must still settle to vntol.
 .options gmin=1e-18 abstol=1e-14 klu
 
@@ -24,18 +24,17 @@ VBL   vbl  0 {vdd}
 VFP   vfp  0 {vdd}
 VSTBY stby 0 {vdd}
 
+* A source that nothing loads, swept over three points so that the
+* operating point is written like a curve
+VSPARE spare 0 0
+
 .include standby_point_dut.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
 optran 1 0 0 0 10u 0
-
-* A transient of a few steps from the operating point writes it like a
-* curve, and only its first point is read. A DC sweep, as with VGNDV on
-* ground, failed at its second point at sf and flipped every cell there at
-* tt, because VGNDV is free.
-tran 1p 2p
+dc VSPARE 0 2m 1m
 wrdata standby_point.dat $probes
 echo "done"
 quit 0

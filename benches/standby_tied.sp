@@ -11,7 +11,11 @@
 * ngspice's stepping, which settles the cells at Q = QB, is switched off and
 * a point that is not found stops the run.
 
-.options gmin=1e-18 abstol=1e-21 klu
+* abstol is 1e-14, not the 1e-21 of the cut cells' sweep, because a supply
+* current of some 0.1 pA at sf, fed through the core's ohm-sized rail
+* wiring, is resolved only to about 1e-14 A, and Newton did not converge on
+* it. Every node voltage must still settle to vntol.
+.options gmin=1e-18 abstol=1e-14 klu
 
 VPWR vpwr 0 {vdd}
 VPB  vpb  0 {vdd}

@@ -59,6 +59,13 @@ expectReturn level_rails {lmap node {VPWR__p1 VPB__p1 BLB3__p1 WL7__p1 VNB__p1 V
     "{{vdd}} {{vdd}} {{vdd}} 0 0 0.3 0"
 expectRaise level_unknown {startLevel DL__p1 0.3} "no starting level for the net of DL__p1"
 expectReturn body_nodes {llength [bodyNodes $body]} 19
+
+# Nodesets go on the main nodes only, initial levels on every piece too
+set ports {BL0 BLB0 BL1 WL0 VPWR VGNDV VPB VNB}
+expectReturn text_nodeset_mains {regexp -all -inline -line {^\.nodeset v\(xcore\.\S+} [coreText $ports "" 0 $body {} .nodeset]} \
+    {{.nodeset v(xcore.q0_0)={vdd}} {.nodeset v(xcore.qb0_0)=0}}
+expectReturn text_ic_pieces {regexp -all -line {^\.ic v\(xcore\.} [coreText $ports "" 0 $body {} .ic]} 19
+expectReturn text_piece {list [piece q0_0__p1] [piece q0_0] [piece vgndv]} {1 0 0}
 expectReturn body_nodes_lower {lindex [bodyNodes $body] 0} bl0__p1
 
 # ------------------------------------------------------------------------------
@@ -203,19 +210,20 @@ expectRaise supply_backwards {supplyCurrent [dict create time {0 1e-9} i(vpwr) {
     "positive current is expected"
 expectRaise supply_footer_backwards {supplyCurrent [pointTraces 1e-12] 0 [footerSupplies]} "i\\(vfp\\) deliver -1e-12 A"
 
-# The operating point is the first point of its short transient
-set point [operatingPoint $cases/point_good.dat [pointProbes] transient]
+# The operating point is written as three equal points of a sweep
+set point [operatingPoint $cases/point_good.dat [pointProbes]]
 expectNear point_ground {valueAt [trace $point time] [trace $point v(vgndv)] 0} 0.3468 1e-12
 expectNear point_every {supplyCurrent $point 0 [concat [arraySupplies] [footerSupplies]]} 6.351e-10 1e-16
 expectReturn point_cells {lostCells $point 0 0.3468 1.8} {}
-expectRaise point_no_footer {operatingPoint $cases/point_no_footer.dat [pointProbes] transient} "has no column i\\(vfp\\)"
-expectRaise point_garbled {operatingPoint $cases/point_garbled.dat [pointProbes] transient} "not a finite number"
-expectRaise point_missing {operatingPoint $cases/absent.dat [pointProbes] transient} "missing"
-set tied [operatingPoint $cases/tied_good.dat [tiedProbes] sweep]
+expectRaise point_no_footer {operatingPoint $cases/point_no_footer.dat [pointProbes]} "has no column i\\(vfp\\)"
+expectRaise point_garbled {operatingPoint $cases/point_garbled.dat [pointProbes]} "not a finite number"
+expectRaise point_missing {operatingPoint $cases/absent.dat [pointProbes]} "missing"
+set tied [operatingPoint $cases/tied_good.dat [tiedProbes]]
 expectNear tied_array {supplyCurrent $tied 0 [arraySupplies]} 8.2234e-10 1e-16
 expectReturn tied_cells {lostCells $tied 0 0 1.8} {}
 expectRaise tied_no_footer {supplyCurrent $tied 0 [concat [arraySupplies] [footerSupplies]]} "hold no i\\(vfp\\)"
-expectRaise point_late {operatingPoint $cases/point_late.dat [pointProbes] transient} "does not start at the operating point"
+expectRaise point_late {operatingPoint $cases/point_late.dat [pointProbes]} "does not start at the operating point"
+expectRaise point_flipped {operatingPoint $cases/point_flipped.dat [pointProbes]} "v\\(xcore.q0_0\\) moves by -1453.200 mV"
 
 # 1e-18 S x 1.8 V x 100 junctions is 1.8e-16 A, 1 % of 1.8e-14 A
 expectNear gmin_share {gminShare 1e-18 1.8 100 {1e-12 2e-12}} 1.8e-4 1e-12
