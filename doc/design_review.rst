@@ -156,7 +156,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - high
      - The footer's width is set by the active-mode bounce of VGNDV and the clamp by the standby figures; the operating point starts from nodesets with VGNDV near its settled value, and every cell's Q minus QB is checked after it.
      - the standby bench at every corner (vgnd_mv, errors, leakage_ratio, bounce_mv), with its 125 C figure against a long transient; tests/test_standby.tcl refuses a cell near Q = QB
-     - answered: footer 60 um for a bounce of 27.8 mV at ss, clamp 0.42/0.15 um for a leakage ratio of 8.845 at tt with every supply of the footer cell counted, no cell lost at any corner in run S3-2R. ngspice's own operating point from nodesets of the storage nodes still landed on Q = QB at sf, -40 C in run S3-2W, so the core run starts from every node's level without one
+     - answered: footer 60 um for a bounce of 27.8 mV at ss, clamp 0.42/0.15 um for a leakage ratio of 8.844 at tt with every supply of the footer cell counted, no cell lost at any corner in run S3-2R. ngspice's own operating point from nodesets of the storage nodes still landed on Q = QB at sf, -40 C in run S3-2W, so the core run starts from every node's level without one
    * - DR-23
      - The sense latch is released as the precharge ends, so a read after a read of opposite data fails.
      - high
@@ -168,7 +168,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - high
      - The standby benches set gmin to 1e-18 and abstol to 1e-21, as the DRV bench does, and keep the 1 % check.
      - the gmin share of each current printed by the standby bench at every corner, and a unit case over 1 %
-     - answered: the standby decks run at gmin 1e-18 and abstol 1e-21 (the butterfly deck at abstol 1e-15, because its forced nodes carry microamperes, and the operating point behind the footer at 1e-14, because a 0.1 pA supply current is resolved only to about 1e-14 A through the rails' wiring), the bound of gmin's current is at most 0.043 % of the smaller of the two standby currents in run S3-2R, and tests/test_standby.tcl refuses a share of 1.006 %
+     - answered: the standby decks run at gmin 1e-18 and abstol 1e-21 (the butterfly deck at abstol 1e-15, because its forced nodes carry microamperes, and the three decks of the whole core at 1e-14, because a 0.1 pA supply current is resolved only to about 1e-14 A through the rails' wiring), the bound of gmin's current is at most 0.043 % of the smaller of the two standby currents in run S3-2R, and tests/test_standby.tcl refuses a share of 1.006 %
    * - DR-25
      - CI runs about 11 tile transients where the budget counted 4.
      - high
@@ -260,4 +260,4 @@ A fault that an issue found in a landed block is listed in the following table w
      - The footer's gate driver leaked more than the footer saved, and the ratio left its supply out.
      - high
      - Every supply counted at an operating point; hvt pull-up.
-     - answered: ratio 8.845 at tt, at least 1.247 elsewhere (run S3-2R)
+     - answered: ratio 8.844 at tt, at least 1.247 elsewhere (run S3-2R)

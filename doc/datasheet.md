@@ -690,8 +690,7 @@ It meets the core's VGNDV strap with a met3 strip over its full height at the sh
 The width is set by the gate driver's n-well, which must stand 1.27 um from the core's wells.
 Five rows of p-taps tie the substrate to VGND and one n-tap ties the driver's n-well to VPWR.
 The footer's 48 fingers fill three segments between the p-tap rows, and the top 4.9 um of the cell is empty.
-In run S3-2H it passes drc, lvs (4 devices after the fingers merge, 4 ports), extraction with wire resistance (51 devices) and lef, and placed beside the core in a scratch cell it shows no error in Magic's full rules, while the same pair with the footer moved 0.2 um into the core fails them.
-The kit's KLayout deck saw the pair only in run S3-2F, with the narrower pull-up of that commit, and is not run on it by the sign-off.
+In run S3-2H it passes drc, lvs (4 devices after the fingers merge, 4 ports), extraction with wire resistance (51 devices) and lef, and placed beside the core in a scratch cell it shows no error in Magic's full rules or the kit's KLayout deck, while the same pair with the footer moved 0.2 um into the core fails both.
 The tap check finds no point farther from a tap than 5.188 um in the n-well and 3.855 um in the substrate, against the rule of 5.30 um.
 
 The devices are given in the following table, every length being 0.15 um.
@@ -719,7 +718,7 @@ The drawn 60 um footer holds the bounce under 30 mV at ss, 27.81 mV in run S3-2R
 A wider footer gains little at that point, and it does not change the standby current, which the clamp sets (design review DR-22).
 
 The gate driver's pull-up is off for the whole of standby, with STBY at the supply and the driver's pull-down on, so its sub-threshold current flows from VPWR into VGND as long as standby lasts.
-It is therefore a high-threshold pfet, which leaks 0.94 pA at tt, 27 C and 389 pA at fs, 125 C, against 92.97 pA and 233 nA for the core and footer together (section 3.7).
+It is therefore a high-threshold pfet, which leaks 0.94 pA at tt, 27 C and 389 pA at fs, 125 C, against 92.98 pA and 233 nA for the core and footer together (section 3.7).
 Its width is set by the wake-up time and by the kit's model bins.
 The hvt model changes bin at widths of 3, 5 and 7 um, and at ff, -40 C the bin from 3 to 5 um gives less current the wider the device (0.41 mA at 3 um and 0.32 mA at 4.9 um with half the supply across it, against 0.56 mA for a standard pfet of 3 um, run S3-2HW).
 A pull-up wider than 5 um would need a second n-tap under it, so it is 4.9 um, inside the bin, and the wake-up time at ff, 389.89 ps, stays under that at fs (section 3.7).
@@ -738,8 +737,8 @@ Its figures come from five runs, in the order that the following table gives.
 | settled VGNDV | benches/standby_sweep.sp | the four cells of one checkerboard tile, cut from the extracted core with their own wiring, and the footer, on a DC sweep of VGNDV in steps of 2 mV; VGNDV settles where the cells' current into it, each sample cell counted for a quarter of the core, equals what the footer and the clamp carry away, and every sample cell must hold its data up to there |
 | hold SNM in standby | benches/standby_hold.sp | the butterfly of cell 0,0 cut from the core, its pull-down sources at the settled VGNDV, reduced by benches/butterfly.tcl as the hold bench's curves are |
 | core behind the footer | benches/standby.sp | a transient of the whole core and footer that starts from every node's pattern level with VGNDV at the settled value; VGNDV may move by no more than 5 mV between 1 and 2 ns, every cell is checked at 2 ns, STBY falls at 2 ns, every cell is checked again at 3.5 ns, and then row 15 is read with its bit lines held at the supply until 4.5 ns |
-| operating point behind the footer | benches/standby_point.sp | the operating point of the whole core and footer with VGNDV free, from a nodeset of every node at its pattern level and of VGNDV at the settled value, with every cell checked and an ammeter on every supply of the core and of the footer cell |
-| core on ground | benches/standby_tied.sp | the operating point of the core alone with VGNDV on ground, from a nodeset of every node at its pattern level, with every cell checked |
+| operating point behind the footer | benches/standby_point.sp | the operating point of the whole core and footer with VGNDV free, from a nodeset of each net's main node at its pattern level and of VGNDV at the settled value, with every cell checked and an ammeter on every supply of the core and of the footer cell |
+| core on ground | benches/standby_tied.sp | the operating point of the core alone with VGNDV on ground, from a nodeset of each net's main node at its pattern level, with every cell checked |
 
 A cell counts as lost where its |Q - QB| is under half the voltage across it (the supply less VGNDV in standby) or has the wrong sign, and a cell within 10 % of Q = QB voids the run, because that is the metastable point of the operating point and not a lost bit.
 gmin's current is bounded by gmin times the supply times the count of junctions, two for each device of the core and the footer, and a bound over 1 % of the smallest current that the bench prints voids the run.
@@ -762,9 +761,11 @@ The figures are given in the following table.
 
 Several choices of the bench come from working runs (run S3-2W).
 ngspice's operating point of the whole core from nodesets of the storage nodes, as the plan has it, fell back on gmin stepping at sf, -40 C whenever Newton failed, and the stepping settled every cell at Q = QB with VGNDV at 533 mV.
-With every node's level given instead, the transient needs no operating point and starts from the pattern, and Newton finds the operating point from nodesets of every node, VGNDV at the settled value and the stepping off, at every corner.
+With every node's level given instead, the transient needs no operating point and starts from the pattern, and Newton finds the operating point from nodesets, VGNDV at the settled value and the stepping off, at every corner.
+The nodesets go on each net's main node only, because its extracted pieces follow through the wiring in the first iteration, and a nodeset on each of the core's 7,000 pieces made the operating point take 54 s at sf where it takes 14 s without them (run S3-2MW).
+Each operating point is written as three points of a sweep of a source that nothing loads, and every cell must hold the same levels at all three, because with VGNDV free and abstol at 1e-21 the second point settled every cell on the opposite pattern at tt (run S3-2EW).
 The standby currents come from that operating point and not from the transient, because at 2 ns the supplies still carry charging currents of the order of the leakage (at tt the n-well's current was still rising, from 39 to 44 pA, between 1 and 2 ns in run S3-2EW).
-The operating point behind the footer runs at abstol 1e-14, because at sf the VPWR source's current, some 0.1 pA, is resolved only to about 1e-14 A through the rails' wiring, and at 1e-21 Newton did not converge on it. Every node voltage still settles to vntol, and in run S3-2EW the standby current at sf differed by 0.03 % from that of a point that happened to converge at 1e-21.
+The decks of the whole core run at abstol 1e-14, because a supply current of some 0.1 pA at sf is resolved only to about 1e-14 A through the core's rail wiring. At 1e-21 Newton did not converge on the operating point behind the footer at sf (run S3-2EW), and the transient stopped at its first time point there with one of the core's extractions (run S3-2MW), whose pieces differ from run to run. Every node voltage still settles to vntol, and in run S3-2EW the standby current at sf differed by 0.03 % from that of a point that happened to converge at 1e-21. The sweep of the cut cells, which have no rail wiring, keeps 1e-21.
 The sweep stops 100 mV after the balance, because at -40 C Newton fails at most points above some 0.5 V and each such point costs a transient, and it runs without KLU, with which Newton failed at about half of the points at tt.
 The footer and the sample cells each get a nodeset of every node, because at ff, -40 C the footer alone needed gmin stepping and took the cells to Q = QB with it.
 STBY and the read word line are driven as current sources into 1 ohm, because a voltage source on a gate, whose current is some 1e-17 A, stopped Newton once the time step grew. For the same reason the footer's VGND is ground itself, without an ammeter, because at sf, -40 C in run S3-2C1 a 0 V source there stopped Newton at the first time point.
@@ -772,14 +773,14 @@ A largest time step of 50 ps moved the wake-up time by 0.13 % and the bounce by 
 
 The figures of the standby bench at every corner in run S3-2R are given in the following table.
 The retention row is met at every corner, with VGNDV at the operating point within 0.03 mV of the settled VGNDV and a drift of at most 0.002 mV.
-The footer_leakage stretch row is met at tt with 8.845, and the project row footer_saving at every corner, least at ss with 1.247.
+The footer_leakage stretch row is met at tt with 8.844, and the project row footer_saving at every corner, least at ss with 1.247.
 
 | Corner | Errors | VGNDV (mV) | Leakage ratio | Standby (pA) | Driver (pA) | VGNDV on ground (pA) | Wake-up (ps) | Hold SNM in standby (mV) | Bounce (mV) | gmin share (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 346.77 | 8.845 | 92.97 | 0.9415 | 822.3 | 315.96 | 628.15 | 36.83 | 0.0061 |
+| tt | 0 | 346.77 | 8.844 | 92.98 | 0.9415 | 822.4 | 315.96 | 628.15 | 36.83 | 0.0061 |
 | ss | 0 | 484.05 | 1.247 | 20380 | 51.74 | 25420 | 458.13 | 482.75 | 27.81 | 0.0000 |
-| ff | 0 | 400.51 | 14.856 | 105.8 | 3.525 | 1572 | 389.89 | 653.38 | 47.84 | 0.0059 |
-| sf | 0 | 294.78 | 16.499 | 12.0 | 0.2511 | 198 | 432.84 | 477.85 | 33.83 | 0.0428 |
+| ff | 0 | 400.51 | 14.862 | 105.8 | 3.525 | 1572 | 389.89 | 653.38 | 47.84 | 0.0059 |
+| sf | 0 | 294.78 | 16.497 | 12.0 | 0.2511 | 198 | 432.84 | 477.85 | 33.83 | 0.0428 |
 | fs | 0 | 665.05 | 1.308 | 233000 | 388.6 | 304900 | 463.88 | 299.42 | 27.79 | 0.0000 |
 
 The leakage ratio falls to 1.25 and 1.31 at 125 C, because the clamp conducts far more when hot and holds VGNDV where the cells' leakage has fallen by only a quarter to a third.
@@ -799,7 +800,7 @@ The footer cell's own current does not depend on VGNDV, so its agreement checks 
 
 The standby current of the tile's blocks, each from the operating point of its extracted layout at tt before the footer was drawn, is reported in doc/leakage.md, generated by `make budget` (benches/leakage_budget.tcl with the budget bench, benches/budget.tcl) in run S3-2B.
 At 27 C the decoder draws 30.65 nA, 86.8 % of the tile's 35.3 nA, the eight peripheries 3.84 nA (10.9 %) and the core with VGNDV on ground 0.82 nA (2.3 %), and at 125 C the shares are almost the same.
-The decoder's word-line drivers are not gated, and each row's driver leaks about 37 times its 16 cells, so the footer, which takes the core from 822.3 to 92.97 pA at tt, 27 C (section 3.7), saves 0.73 nA of the tile's 35.3 nA.
+The decoder's word-line drivers are not gated, and each row's driver leaks about 37 times its 16 cells, so the footer, which takes the core from 822.4 to 92.98 pA at tt, 27 C (section 3.7), saves 0.73 nA of the tile's 35.3 nA.
 The budget bench runs at gmin 2e-19, because at 1e-18 the bound of gmin's current passed 1 % of the core's bit-line current at ff and sf, -40 C.
 
 ## 4. Runs
@@ -849,10 +850,11 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S3-2E | `taskset -c N signoff sim signoff/wakel_array.toml standby --corner C`, one corner on each of five cores | ca4724b | retention met at every corner; leakage ratio with every supply counted 1.295 at tt, under 1 at ss and fs |
 | S3-2EX | `taskset -c 5 tclsh benches/compare_standby.tcl` on the run folder of S3-2E at fs | ca4724b | VGNDV ratio 1.000, leakage ratio 1.000, footer cell's current 1.000 |
 | S3-2HW | working runs: the standby transient of run S3-2E's folders at sf, fs and ff with the pull-up's model and width changed in the extracted footer (pfet_01v8_hvt of 3, 4, 5 and 7 um), and the lone hvt pfet's current at half the supply at every corner for widths of 3 to 7 um | ca4724b | at sf 550 ps with 3 um and 407 ps with 5 um, against 427 ps for the standard pull-up; at ff 317, 369 and 230 ps at 3, 5 and 7 um; the 3 to 5 um bin's current falls with width at ff, -40 C only |
-| S3-2H | `taskset -c 5 signoff run signoff/wakel_array.toml --only drawn`, `$PYTHON_EXE checks/tap_distance.py --cell wakel_footer build/layout/wakel_footer.gds`, and the footer beside the core and 0.2 um into it in a scratch cell, checked by Magic's full rules | 7276db4 | wakel_footer passes drc, lvs, pex and lef; n-well 5.188 um and substrate 3.855 um from a tap; the pair shows no error, the overlapped pair 143 |
-| S3-2R | `taskset -c N signoff sim signoff/wakel_array.toml standby --corner C`, one corner on each of five cores | 7276db4 | retention met at every corner; footer_leakage 8.845 at tt; footer_saving met at every corner, least 1.247 at ss; wake-up at most 463.88 ps |
-| S3-2RX | `taskset -c 5 tclsh benches/compare_standby.tcl` on the run folder of S3-2R at fs | 7276db4 | VGNDV ratio 1.000, leakage ratio 1.000, footer cell's current 1.000 |
-| S3-2RH | `taskset -c N signoff sim signoff/wakel_array.toml standby --corner C --at temp=125` for tt and ff | 7276db4 | retention met; leakage ratio 1.381 and 1.594 |
+| S3-2H | `taskset -c 5 signoff run signoff/wakel_array.toml --only drawn`, `$PYTHON_EXE checks/tap_distance.py --cell wakel_footer build/layout/wakel_footer.gds`, and the footer beside the core and 0.2 um into it in a scratch cell, checked by Magic's full rules and by the kit's KLayout deck (sky130A_mr.drc) | 7276db4 | wakel_footer passes drc, lvs, pex and lef; n-well 5.188 um and substrate 3.855 um from a tap; the pair shows no error in either, the overlapped pair 143 in Magic and 77 in KLayout |
+| S3-2MW | working runs: the standby bench at every corner with nodesets on each net's main node and abstol 1e-21 in the transient, and the operating point behind the footer at sf by hand with and without the pieces' nodesets | a914f16 with the nodeset change | the transient at sf stopped at its first time point ('trouble with node vbl#branch'); the point took 54 s with the pieces' nodesets and 14 s without, with the same VGNDV within 0.005 mV |
+| S3-2R | `taskset -c N signoff sim signoff/wakel_array.toml standby --corner C`, one corner on each of five cores | 398b6c7 | retention met at every corner; footer_leakage 8.844 at tt; footer_saving met at every corner, least 1.247 at ss; wake-up at most 463.88 ps; 139 to 155 s a corner |
+| S3-2RX | `taskset -c 2 tclsh benches/compare_standby.tcl` on the run folder of S3-2R at fs | 398b6c7 | VGNDV ratio 1.000, leakage ratio 1.000, footer cell's current 1.000 |
+| S3-2RH | `taskset -c N signoff sim signoff/wakel_array.toml standby --corner C --at temp=125` for tt and ff | 398b6c7 | retention met; leakage ratio 1.381 and 1.594 |
 
 ## 5. Budget
 
@@ -881,7 +883,7 @@ The whole of .ci/run took 2498 s on 2 cores on a clean clone at commit 75d29c0 w
 The remaining stage-3 benches on the core and the tile must therefore fit into some 16 minutes, and the footer's standby bench and the window slice are to be measured against that before the tile is drawn (design review DR-25).
 
 The standby bench adds five corners to the array sign-off, each a sweep of four cells and the footer, a butterfly, a transient of the whole core and footer over 4.5 ns, an operating point of the core and footer and one of the core on ground.
-In run S3-2R a corner took 250 to 291 s on one core, while the other corners and two more runs used six other cores, of which the operating point behind the footer took about 60 s.
+In run S3-2R a corner took 139 to 155 s on one core, while the other corners used four other cores, of which the transient took about 63 s, the operating point behind the footer 38 s and the core on ground 25 s at tt.
 It took 414 s on 2 cores in run S3-2, while run S3-2C1 used the other two, against some 77 s for one corner at tt alone in run S3-2W, and the cold corners take longest, where the core's operating point on ground and the transient's start need most iterations.
 The long transient of the second method took 33 s in run S3-2X.
 The budget bench is run only by `make budget`, because no row uses it and signoff runs no such bench.
