@@ -78,7 +78,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - medium
      - The budget is a count of runs times a cost measured on 2 cores, and the decks load the models as the sign-off's header does.
      - the 2-core wall time of each stage's sign-off and of .ci/run, in Wakel Datasheet, section 5
-     - answered at each landing: 183 s (S1-1), 578 s (S1-2), 405 s (S1-3) and 518 s (S2-R) for the bitcell sign-off, 92 s (S2-1) and 489 s (S2-2) for the column sign-off, 1125 s for the whole of .ci/run in run S2-RC, 2498 s in run S3-1C with the array sign-off of the core and the decoder (1283 s), 2594 s in run S3-1F, and 2743 s in run S3-2C with the footer's standby bench; the later stage-3 landings remain
+     - answered at each landing: 183 s (S1-1), 578 s (S1-2), 405 s (S1-3) and 518 s (S2-R) for the bitcell sign-off, 92 s (S2-1) and 489 s (S2-2) for the column sign-off, 1125 s for the whole of .ci/run in run S2-RC, 2498 s in run S3-1C with the array sign-off of the core and the decoder (1283 s), 2594 s in run S3-1F, 2743 s in run S3-2C with the footer's standby bench, and 3848 s in run S3-2RC on a slower machine, over the limit; the later stage-3 landings remain
    * - DR-10
      - The footer leakage ratio is capped by the periphery and by gmin.
      - medium
@@ -174,7 +174,7 @@ The findings, their fixes and the tests that cover them are listed in the follow
      - high
      - Every transient and extraction is counted, the window slice is timed before the tile is drawn, and the pattern and standby transients run on a trimmed tile where the plan passes the limit.
      - the 2-core wall time of the decoder bench, of the window slice and of CI at each stage-3 landing
-     - decoder answered: the decoder bench on the whole extracted core took 948 s at five corners and its fault copy 307 s on 2 cores in run S3-1C, with every coupling of the core but those between word lines grounded and 15 ps steps (Wakel Datasheet, section 5). The standby bench at five corners added about 3 minutes to the array's rows (1147 s in run S3-2C), and .ci/run took 2743 s. The window slice and the tile's planned time remain for stage 3, part 3
+     - decoder answered: the decoder bench on the whole extracted core took 948 s at five corners and its fault copy 307 s on 2 cores in run S3-1C, with every coupling of the core but those between word lines grounded and 15 ps steps (Wakel Datasheet, section 5). The standby bench at five corners added about 3 minutes to the array's rows (1147 s in run S3-2C), and .ci/run took 2743 s. On a machine some 1.3 to 1.5 times slower, .ci/run took 3848 s in run S3-2RC, over the limit, so the stage-3 benches must be made faster before the window slice and the tile's planned time are added in stage 3, part 3
    * - DR-26
      - The Liberty cannot be rebuilt in CI, so a drifted clock-to-output passes.
      - high

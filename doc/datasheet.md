@@ -762,12 +762,12 @@ The figures are given in the following table.
 Several choices of the bench come from working runs (run S3-2W).
 ngspice's operating point of the whole core from nodesets of the storage nodes, as the plan has it, fell back on gmin stepping at sf, -40 C whenever Newton failed, and the stepping settled every cell at Q = QB with VGNDV at 533 mV.
 With every node's level given instead, the transient needs no operating point and starts from the pattern, and Newton finds the operating point from nodesets, VGNDV at the settled value and the stepping off, at every corner.
-The nodesets go on each net's main node only, because its extracted pieces follow through the wiring in the first iteration, and a nodeset on each of the core's 7,000 pieces made the operating point take 54 s at sf where it takes 14 s without them (run S3-2MW).
+The nodesets go on each net's main node only, because its extracted pieces follow through the wiring in the first iteration, and a nodeset on each of the core's 7,000 pieces made the operating point take 54 s at sf where it takes 16 s without them (run S3-2MW).
 Each operating point is written as three points of a sweep of a source that nothing loads, and every cell must hold the same levels at all three, because with VGNDV free and abstol at 1e-21 the second point settled every cell on the opposite pattern at tt (run S3-2EW).
 The standby currents come from that operating point and not from the transient, because at 2 ns the supplies still carry charging currents of the order of the leakage (at tt the n-well's current was still rising, from 39 to 44 pA, between 1 and 2 ns in run S3-2EW).
 The decks of the whole core run at abstol 1e-14, because a supply current of some 0.1 pA at sf is resolved only to about 1e-14 A through the core's rail wiring. At 1e-21 Newton did not converge on the operating point behind the footer at sf (run S3-2EW), and the transient stopped at its first time point there with one of the core's extractions (run S3-2MW), whose pieces differ from run to run. Every node voltage still settles to vntol, and in run S3-2EW the standby current at sf differed by 0.03 % from that of a point that happened to converge at 1e-21. The sweep of the cut cells, which have no rail wiring, keeps 1e-21.
 The sweep stops 100 mV after the balance, because at -40 C Newton fails at most points above some 0.5 V and each such point costs a transient, and it runs without KLU, with which Newton failed at about half of the points at tt.
-The footer and the sample cells each get a nodeset of every node, because at ff, -40 C the footer alone needed gmin stepping and took the cells to Q = QB with it.
+In the sweep the footer and the sample cells each get a nodeset of every node, because at ff, -40 C the footer alone needed gmin stepping and took the cells to Q = QB with it.
 STBY and the read word line are driven as current sources into 1 ohm, because a voltage source on a gate, whose current is some 1e-17 A, stopped Newton once the time step grew. For the same reason the footer's VGND is ground itself, without an ammeter, because at sf, -40 C in run S3-2C1 a 0 V source there stopped Newton at the first time point.
 A largest time step of 50 ps moved the wake-up time by 0.13 % and the bounce by 0.01 % against 10 ps at tt.
 
@@ -851,10 +851,12 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S3-2EX | `taskset -c 5 tclsh benches/compare_standby.tcl` on the run folder of S3-2E at fs | ca4724b | VGNDV ratio 1.000, leakage ratio 1.000, footer cell's current 1.000 |
 | S3-2HW | working runs: the standby transient of run S3-2E's folders at sf, fs and ff with the pull-up's model and width changed in the extracted footer (pfet_01v8_hvt of 3, 4, 5 and 7 um), and the lone hvt pfet's current at half the supply at every corner for widths of 3 to 7 um | ca4724b | at sf 550 ps with 3 um and 407 ps with 5 um, against 427 ps for the standard pull-up; at ff 317, 369 and 230 ps at 3, 5 and 7 um; the 3 to 5 um bin's current falls with width at ff, -40 C only |
 | S3-2H | `taskset -c 5 signoff run signoff/wakel_array.toml --only drawn`, `$PYTHON_EXE checks/tap_distance.py --cell wakel_footer build/layout/wakel_footer.gds`, and the footer beside the core and 0.2 um into it in a scratch cell, checked by Magic's full rules and by the kit's KLayout deck (sky130A_mr.drc) | 7276db4 | wakel_footer passes drc, lvs, pex and lef; n-well 5.188 um and substrate 3.855 um from a tap; the pair shows no error in either, the overlapped pair 143 in Magic and 77 in KLayout |
-| S3-2MW | working runs: the standby bench at every corner with nodesets on each net's main node and abstol 1e-21 in the transient, and the operating point behind the footer at sf by hand with and without the pieces' nodesets | a914f16 with the nodeset change | the transient at sf stopped at its first time point ('trouble with node vbl#branch'); the point took 54 s with the pieces' nodesets and 14 s without, with the same VGNDV within 0.005 mV |
+| S3-2MW | working runs: the standby bench at every corner with nodesets on each net's main node and abstol 1e-21 in the transient, and the operating point behind the footer at sf by hand with and without the pieces' nodesets | a914f16 with the nodeset change | the transient at sf stopped at its first time point ('trouble with node vbl#branch'); the point took 54 s with the pieces' nodesets and 16 s without, with the same VGNDV within 0.005 mV |
 | S3-2R | `taskset -c N signoff sim signoff/wakel_array.toml standby --corner C`, one corner on each of five cores | 398b6c7 | retention met at every corner; footer_leakage 8.844 at tt; footer_saving met at every corner, least 1.247 at ss; wake-up at most 463.88 ps; 139 to 155 s a corner |
 | S3-2RX | `taskset -c 2 tclsh benches/compare_standby.tcl` on the run folder of S3-2R at fs | 398b6c7 | VGNDV ratio 1.000, leakage ratio 1.000, footer cell's current 1.000 |
 | S3-2RH | `taskset -c N signoff sim signoff/wakel_array.toml standby --corner C --at temp=125` for tt and ff | 398b6c7 | retention met; leakage ratio 1.381 and 1.594 |
+| S3-2C2 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | a914f16 | passed in 4567 s: array rows 2097 s with nodesets on every piece in both operating points, footer_leakage 8.845 at tt, footer_saving met |
+| S3-2RC | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 8fc1697 | passed in 3848 s: 806 unit cases and the listed miss, bitcell sign-off SIGNOFF OPEN, column SIGNOFF PASS, array SIGNOFF OPEN only through pattern, pattern4 and control_window, with retention met at every corner, footer_leakage 8.845 at tt and footer_saving 1.247 at least; every own check and second method within its limit, the standby comparison 1.000, 1.000 and 1.000 |
 
 ## 5. Budget
 
@@ -887,4 +889,6 @@ In run S3-2R a corner took 139 to 155 s on one core, while the other corners use
 It took 414 s on 2 cores in run S3-2, while run S3-2C1 used the other two, against some 77 s for one corner at tt alone in run S3-2W, and the cold corners take longest, where the core's operating point on ground and the transient's start need most iterations.
 The long transient of the second method took 33 s in run S3-2X.
 The budget bench is run only by `make budget`, because no row uses it and signoff runs no such bench.
-In run S3-2C the array sign-off's rows took 1147 s, the decoder_row_alias copy 321 s and the checks of the three cells 19 s, and the whole of .ci/run took 2743 s on 2 cores on a clean clone at commit 5ce3c53 with an empty HOME, 857 s under the limit of 60 minutes, which leaves the window slice of stage 3, part 3 some 14 minutes.
+In run S3-2C the array sign-off's rows took 1147 s, the decoder_row_alias copy 321 s and the checks of the three cells 19 s, and the whole of .ci/run took 2743 s on 2 cores on a clean clone at commit 5ce3c53 with an empty HOME.
+In run S3-2RC, on another machine, the array sign-off's rows took 1514 s, the decoder_row_alias copy 470 s, and the whole of .ci/run 3848 s on 2 cores, 248 s over the limit of 60 minutes.
+That machine ran the bitcell rows in 564 s, the column rows in 482 s and the decoder_row_alias copy in 470 s, against 426, 354 and 321 s in runs S2-R, S2-2 and S3-2C, so it is some 1.3 to 1.5 times slower, and the stage-3 benches must be made faster before the window slice is added (design review DR-25).
