@@ -478,16 +478,28 @@ proc holdMargin {path} {
 # Main
 # ------------------------------------------------------------------------------
 
-proc runDeck {name title includes parameters} {
+proc runDeck {name title includes parameters {template ""}} {
     global benchDir
-    writeText $name.sp [composeDeck $benchDir/$name.sp $title $includes $parameters]
+    if {$template eq ""} { set template $name }
+    writeText $name.sp [composeDeck $benchDir/$template.sp $title $includes $parameters]
     runSpice $name.sp $name.log
     readLog $name.log
 }
 
-proc setProbes {probes} {
+# The probes that a deck writes, and the file that it writes them to
+proc setProbes {probes {curve ""}} {
     global spiceInit
-    writeText .spiceinit "[string trimleft $spiceInit]set probes = ( $probes )\n"
+    set text "[string trimleft $spiceInit]set probes = ( $probes )\n"
+    if {$curve ne ""} { append text "set curve = $curve\n" }
+    writeText .spiceinit $text
+}
+
+# One operating point of the core, behind the footer or with VGNDV on
+# ground, written to name.dat
+proc runPoint {name title dut probes includes} {
+    writeText ${name}_dut.spice $dut
+    setProbes $probes $name.dat
+    runDeck $name $title [concat $includes [file normalize ${name}_dut.spice]] {} standby_point
 }
 
 proc main {} {
@@ -527,15 +539,12 @@ proc main {} {
     writeText standby_dut.spice [coreText $corePorts $footerPorts $ground $coreBody $footerBody]
     runDeck standby "* $core behind $footer in standby" [list $header $cells] $timing
 
-    # Operating point of the core behind the footer, every supply counted
-    setProbes [pointProbes]
-    writeText standby_point_dut.spice [coreText $corePorts $footerPorts $ground $coreBody $footerBody .nodeset 0]
-    runDeck standby_point "* $core behind $footer, operating point in standby" [list $header $cells] {}
-
-    # Core with VGNDV tied to ground
-    setProbes [tiedProbes]
-    writeText standby_tied_dut.spice [coreText $corePorts "" 0 $coreBody {} .nodeset]
-    runDeck standby_tied "* $core with VGNDV on ground" [list $header $cells] $timing
+    # Operating points behind the footer, every supply counted, and with
+    # VGNDV tied to ground
+    runPoint standby_point "* $core behind $footer, operating point in standby" \
+        [coreText $corePorts $footerPorts $ground $coreBody $footerBody .nodeset 0] [pointProbes] [list $header $cells]
+    runPoint standby_tied "* $core with VGNDV on ground, operating point" \
+        [coreText $corePorts "" 0 $coreBody {} .nodeset] [tiedProbes] [list $header $cells]
 
     printFigures . $supply [junctions $coreBody] [junctions $footerBody]
 }
@@ -564,10 +573,8 @@ proc printFigures {folder supply coreJunctions footerJunctions} {
     }
 
     set gmin [deckGmin [readText $benchDir/standby.sp]]
-    foreach deck {standby_point standby_tied} {
-        if {[deckGmin [readText $benchDir/$deck.sp]] != $gmin} {
-            error "$deck.sp and standby.sp set different gmin"
-        }
+    if {[deckGmin [readText $benchDir/standby_point.sp]] != $gmin} {
+        error "standby_point.sp and standby.sp set different gmin"
     }
     set share [gminShare $gmin $supply [expr {$coreJunctions + $footerJunctions}] [list $standby $tied]]
 

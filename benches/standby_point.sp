@@ -1,15 +1,16 @@
-* wakel_core16x16 behind wakel_footer, operating point in standby
+* wakel_core16x16 operating point in standby
 * ==============================================================================
 * standby_point.sp
-* Standby current of the core and the whole footer cell
+* Standby current of the core, behind its footer or on ground
 * ==============================================================================
 
-* benches/standby.tcl puts the header and the cells ahead of this text, and
-* writes the core and footer instances, with a nodeset of every node at its
-* standby level and of VGNDV at the settled value, into
-* standby_point_dut.spice. VGNDV is free. ngspice's stepping settles the
-* cells at Q = QB, so it is switched off and a point that Newton does not
-* find stops the run.
+* benches/standby.tcl puts the header, the cells and the instances ahead of
+* this text, and names the curve file in .spiceinit. Behind the footer
+* VGNDV is free and has a nodeset at the settled value, and with VGNDV on
+* ground the footer's sources are left unloaded. Every net's main node has
+* a nodeset at its standby level. ngspice's stepping settles the cells at
+* Q = QB, so it is switched off and a point that Newton does not find stops
+* the run.
 
 * abstol is 1e-14, not the 1e-21 of the cut cells' sweep, because a supply
 * current of some 0.1 pA at sf, fed through the core's ohm-sized rail
@@ -28,14 +29,12 @@ VSTBY stby 0 {vdd}
 * operating point is written like a curve
 VSPARE spare 0 0
 
-.include standby_point_dut.spice
-
 .control
 set wr_singlescale
 set wr_vecnames
 optran 1 0 0 0 10u 0
 dc VSPARE 0 2m 1m
-wrdata standby_point.dat $probes
+wrdata $curve $probes
 echo "done"
 quit 0
 .endc

@@ -67,4 +67,4 @@ Each cell's schematic is xschem/CELL.sch, with its symbol beside it, and its gen
 | wakel_column16, wakel_column16_mux4 | layout/wakel_tile.tcl | benches/column.tcl with benches/bitline.sp and benches/colwrite.sp | 2.7 to 2.11 |
 | wakel_core16x16 | layout/wakel_tile.tcl, schematic written by xschem/wakel_core16x16.tcl | benches/decoder.tcl with benches/decoder.sp, as the decoder's load; benches/standby.tcl, behind the footer; benches/budget.tcl with benches/budget.sp (standby leakage) | 3.1, 3.7 |
 | wakel_row_decoder | layout/wakel_row.tcl, schematic written by xschem/wakel_row_decoder_sch.tcl | benches/decoder.tcl with benches/decoder.sp; benches/compare_decoder.tcl; tests/test_row_decoder.tcl (logic of the tables); benches/budget.tcl with benches/budget.sp (standby leakage) | 3.2 to 3.5 |
-| wakel_footer | layout/wakel_row.tcl | benches/standby.tcl with benches/standby_sweep.sp, standby_hold.sp, standby.sp, standby_point.sp and standby_tied.sp, on the core behind the footer; benches/compare_standby.tcl with benches/standby_settle.sp; tests/test_footer.tcl (finger plan) | 3.6 to 3.9 |
+| wakel_footer | layout/wakel_row.tcl | benches/standby.tcl with benches/standby_sweep.sp, standby_hold.sp, standby.sp and standby_point.sp, on the core behind the footer; benches/compare_standby.tcl with benches/standby_settle.sp; tests/test_footer.tcl (finger plan) | 3.6 to 3.9 |

@@ -738,7 +738,7 @@ Its figures come from five runs, in the order that the following table gives.
 | hold SNM in standby | benches/standby_hold.sp | the butterfly of cell 0,0 cut from the core, its pull-down sources at the settled VGNDV, reduced by benches/butterfly.tcl as the hold bench's curves are |
 | core behind the footer | benches/standby.sp | a transient of the whole core and footer that starts from every node's pattern level with VGNDV at the settled value; VGNDV may move by no more than 5 mV between 1 and 2 ns, every cell is checked at 2 ns, STBY falls at 2 ns, every cell is checked again at 3.5 ns, and then row 15 is read with its bit lines held at the supply until 4.5 ns |
 | operating point behind the footer | benches/standby_point.sp | the operating point of the whole core and footer with VGNDV free, from a nodeset of each net's main node at its pattern level and of VGNDV at the settled value, with every cell checked and an ammeter on every supply of the core and of the footer cell |
-| core on ground | benches/standby_tied.sp | the operating point of the core alone with VGNDV on ground, from a nodeset of each net's main node at its pattern level, with every cell checked |
+| core on ground | benches/standby_point.sp, the same deck | the operating point of the core alone with VGNDV on ground and the footer's sources unloaded, from a nodeset of each net's main node at its pattern level, with every cell checked |
 
 A cell counts as lost where its |Q - QB| is under half the voltage across it (the supply less VGNDV in standby) or has the wrong sign, and a cell within 10 % of Q = QB voids the run, because that is the metastable point of the operating point and not a lost bit.
 gmin's current is bounded by gmin times the supply times the count of junctions, two for each device of the core and the footer, and a bound over 1 % of the smallest current that the bench prints voids the run.
