@@ -857,6 +857,7 @@ In run S2-1C, after the generators were split by cell family, the bitcell sign-o
 | S3-2RH | `taskset -c N signoff sim signoff/wakel_array.toml standby --corner C --at temp=125` for tt and ff | 398b6c7 | retention met; leakage ratio 1.381 and 1.594 |
 | S3-2C2 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | a914f16 | passed in 4567 s: array rows 2097 s with nodesets on every piece in both operating points, footer_leakage 8.845 at tt, footer_saving met |
 | S3-2RC | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 8fc1697 | passed in 3848 s: 806 unit cases and the listed miss, bitcell sign-off SIGNOFF OPEN, column SIGNOFF PASS, array SIGNOFF OPEN only through pattern, pattern4 and control_window, with retention met at every corner, footer_leakage 8.845 at tt and footer_saving 1.247 at least; every own check and second method within its limit, the standby comparison 1.000, 1.000 and 1.000 |
+| S3-2RC2 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 17badfc | passed in 4117 s on the machine of run S3-2RC, with its results: array rows 1638 s, decoder_row_alias copy 505 s, footer_leakage 8.844 at tt, footer_saving 1.247 at least, the standby comparison 1.000, 1.000 and 1.000 |
 
 ## 5. Budget
 
@@ -890,5 +891,5 @@ It took 414 s on 2 cores in run S3-2, while run S3-2C1 used the other two, again
 The long transient of the second method took 33 s in run S3-2X.
 The budget bench is run only by `make budget`, because no row uses it and signoff runs no such bench.
 In run S3-2C the array sign-off's rows took 1147 s, the decoder_row_alias copy 321 s and the checks of the three cells 19 s, and the whole of .ci/run took 2743 s on 2 cores on a clean clone at commit 5ce3c53 with an empty HOME.
-In run S3-2RC, on another machine, the array sign-off's rows took 1514 s, the decoder_row_alias copy 470 s, and the whole of .ci/run 3848 s on 2 cores, 248 s over the limit of 60 minutes.
+In run S3-2RC, on another machine, the array sign-off's rows took 1514 s, the decoder_row_alias copy 470 s, and the whole of .ci/run 3848 s on 2 cores, 248 s over the limit of 60 minutes, and 4117 s at commit 17badfc in run S3-2RC2, the same work, which shows how much the machine's speed varies.
 That machine ran the bitcell rows in 564 s, the column rows in 482 s and the decoder_row_alias copy in 470 s, against 426, 354 and 321 s in runs S2-R, S2-2 and S3-2C, so it is some 1.3 to 1.5 times slower, and the stage-3 benches must be made faster before the window slice is added (design review DR-25).
